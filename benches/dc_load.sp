@@ -1,0 +1,19 @@
+dc_load: VOUT at 10 mA DC, read after the loop has restored the gate
+.include cells/letdown_rail.spice
+.include benches/common/rail.spice
+.include benches/common/preset.spice
+vin vin 0 dc {vdd}
+
+* LOAD STEP
+* 100 uA to 10 mA at 14 us, read from 20 us
+istep vout 0 dc 0 pwl(0 0 14u 0 14.001u 9.9m)
+
+.control
+set num_threads=1
+save v(vout) v(xdut.vg) v(xdut.vl) v(xdut.up) i(vin)
+tran 0.5n 22u 0 2n
+set wr_singlescale
+set wr_vecnames
+wrdata dc_load.dat v(vout) v(xdut.vg) v(xdut.vl) v(xdut.up) i(vin)
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Measurement, error budget and bench reduction for letdown-rail."""

@@ -1,0 +1,132 @@
+"""Reduce one bench's waveforms to the figures that it prints."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from letdown import measure, ratings
+
+BACKGROUND_LOAD = 100e-6
+WINDOW_LOW, WINDOW_HIGH = 1.62, 1.98
+
+# BENCH TIMING
+# seconds; must agree with the decks under benches/
+SETTLE_START, SETTLE_STOP = 12e-6, 14e-6
+STATIC_STOP = 20e-6
+BURST_STOP = 17e-6
+LOAD_READ_START, LOAD_READ_STOP = 20e-6, 22e-6
+RIPPLE_FREQUENCY, RIPPLE_PERIODS = 1e6, 10
+RIPPLE_START = 14e-6
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def loop_state(waves, start, stop):
+    """Print the loop's first reversal and refuse a window in which it still slews."""
+    time = measure.column(waves, "time")
+    up = measure.column(waves, "v(xdut.up)")
+    threshold = 0.5 * float(np.median(measure.column(waves, "v(xdut.vl)")))
+    reversal = measure.first_reversal(time, up, threshold, after=1.2e-6)
+    ok, share = measure.settled(time, up, threshold, start, stop)
+    emit("up_share", share)
+    if reversal is None or reversal > start or not ok:
+        text = "never" if reversal is None else f"at {reversal * 1e6:.2f} us"
+        raise measure.WaveformError(
+            f"loop still slewing: first reversal {text}, up decisions {share:.0%} of the window")
+    emit("first_reversal_us", reversal * 1e6)
+
+
+def static(folder):
+    waves = measure.read_wrdata(folder / "static.dat")
+    time = waves["time"]
+    loop_state(waves, SETTLE_START, STATIC_STOP)
+    vout = measure.column(waves, "v(vout)")
+    emit("vout", measure.mean_whole_periods(time, vout, SETTLE_START, STATIC_STOP))
+    emit("vout_pp", measure.peak_to_peak(time, vout, SETTLE_START, STATIC_STOP))
+    supply = -measure.column(waves, "i(vin)")
+    emit("iq_ua", 1e6 * (measure.mean_whole_periods(time, supply, SETTLE_START, STATIC_STOP) - BACKGROUND_LOAD))
+    vl = measure.column(waves, "v(xdut.vl)")
+    emit("vl", measure.mean_whole_periods(time, vl, SETTLE_START, STATIC_STOP))
+    emit("vout_minus_vl_mv", 1e3 * measure.mean_whole_periods(time, vout - vl, SETTLE_START, STATIC_STOP))
+    emit("vg", measure.mean_whole_periods(time, measure.column(waves, "v(xdut.vg)"), SETTLE_START, STATIC_STOP))
+
+
+def burst(folder):
+    waves = measure.read_wrdata(folder / "burst.dat")
+    time = waves["time"]
+    loop_state(waves, SETTLE_START, SETTLE_STOP)
+    vout = measure.column(waves, "v(vout)")
+    before = measure.mean_whole_periods(time, vout, SETTLE_START, SETTLE_STOP)
+    low, high = measure.window_min_max(time, vout, SETTLE_STOP, BURST_STOP)
+    emit("vout_pre", before)
+    emit("vout_min", low)
+    emit("vout_max", high)
+    emit("droop_mv", 1e3 * measure.droop(before, low))
+
+
+def dc_load(folder):
+    waves = measure.read_wrdata(folder / "dc_load.dat")
+    time = waves["time"]
+    loop_state(waves, SETTLE_START, SETTLE_STOP)
+    vout = measure.column(waves, "v(vout)")
+    vg = measure.column(waves, "v(xdut.vg)")
+    before = measure.mean_whole_periods(time, vout, SETTLE_START, SETTLE_STOP)
+    loaded = measure.mean_whole_periods(time, vout, LOAD_READ_START, LOAD_READ_STOP)
+    ok, share = measure.settled(time, measure.column(waves, "v(xdut.up)"),
+                                0.5 * float(np.median(measure.column(waves, "v(xdut.vl)"))),
+                                LOAD_READ_START, LOAD_READ_STOP)
+    if not ok:
+        raise measure.WaveformError(f"loop still slewing under load: up decisions {share:.0%}")
+    emit("vg_before", measure.mean_whole_periods(time, vg, SETTLE_START, SETTLE_STOP))
+    emit("vg_loaded", measure.mean_whole_periods(time, vg, LOAD_READ_START, LOAD_READ_STOP))
+    emit("vout_10ma", loaded)
+    emit("droop", measure.droop(before, loaded))
+
+
+def rejection(folder):
+    waves = measure.read_wrdata(folder / "rejection.dat")
+    time = waves["time"]
+    stop = RIPPLE_START + RIPPLE_PERIODS / RIPPLE_FREQUENCY
+    loop_state(waves, RIPPLE_START, stop)
+    emit("rejection_db", measure.rejection_db(time, measure.column(waves, "v(vin)"),
+                                              measure.column(waves, "v(vout)"),
+                                              RIPPLE_FREQUENCY, RIPPLE_START, RIPPLE_PERIODS))
+
+
+def startup(folder):
+    waves = measure.read_raw(folder / "startup.raw")
+    time = measure.column(waves, "time")
+    vout = measure.column(waves, "vout") if "vout" in waves else measure.column(waves, "v(vout)")
+    outside = (vout < WINDOW_LOW) | (vout > WINDOW_HIGH)
+    if outside[-1]:
+        raise measure.WaveformError(f"VOUT ends outside its window at {vout[-1]:.3f} V")
+    last = np.nonzero(outside)[0]
+    emit("t_settle_us", 1e6 * (time[last[-1] + 1] if len(last) else time[0]))
+    deck = folder / "run.sp" if (folder / "run.sp").is_file() else folder / "deck.sp"
+    (margin, name, pair), skipped = ratings.least_margin(ratings.flatten(deck), waves)
+    print(f"note: least margin at {name} ({pair}); not rated here: {', '.join(skipped) or 'none'}")
+    emit("margin_v", margin)
+
+
+BENCHES = {"static": static, "burst": burst, "dc_load": dc_load, "rejection": rejection, "startup": startup}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m letdown.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        BENCHES[argv[1]](folder)
+    except measure.WaveformError as error:
+        print(f"error: {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
