@@ -6,12 +6,12 @@ rejection: 1 MHz on VIN to VOUT at 5 mA, in transient
 * SUPPLY RIPPLE
 * 100 mV amplitude at 1 MHz from the start, so that the loop settles with it
 vin vin 0 dc {vdd} sin({vdd} 0.1 1meg)
-iload vout 0 dc 4.9m
+iload vout 0 dc 5m
 
 .control
 set num_threads=1
 save v(vout) v(vin) v(xdut.vg) v(xdut.vl) v(xdut.up)
-tran 0.5n 24u 0 2n
+tran 1n 16.2u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata rejection.dat v(vout) v(vin) v(xdut.vg) v(xdut.vl) v(xdut.up)

@@ -83,8 +83,10 @@ def column(waves, name):
 
 def window(time, value, start, stop):
     """Samples from start to stop, with both ends interpolated in."""
-    if not time[0] <= start < stop <= time[-1]:
+    slack = 1e-9 * (time[-1] - time[0])
+    if not (time[0] - slack <= start < stop <= time[-1] + slack):
         raise WaveformError(f"window {start:g} to {stop:g} s is outside {time[0]:g} to {time[-1]:g} s")
+    start, stop = max(start, time[0]), min(stop, time[-1])
     inside = (time > start) & (time < stop)
     t = np.concatenate(([start], time[inside], [stop]))
     v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
@@ -125,12 +127,12 @@ def decisions(time, up, threshold):
 
 
 def first_reversal(time, up, threshold, after=0.0):
-    """Time of the first change of decision after the first decision made past 'after'."""
+    """Time of the first change of decision after 'after', by which the loop has taken its first decisions."""
     times, _ = decisions(time, up, threshold)
     times = times[times > after]
-    if len(times) < 2:
+    if len(times) == 0:
         return None
-    return float(times[1])
+    return float(times[0])
 
 
 def settled(time, up, threshold, start, stop, least_share=0.2):

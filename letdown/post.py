@@ -13,12 +13,12 @@ WINDOW_LOW, WINDOW_HIGH = 1.62, 1.98
 
 # BENCH TIMING
 # seconds; must agree with the decks under benches/
-SETTLE_START, SETTLE_STOP = 12e-6, 14e-6
-STATIC_STOP = 20e-6
-BURST_STOP = 17e-6
-LOAD_READ_START, LOAD_READ_STOP = 20e-6, 22e-6
+SETTLE_START, SETTLE_STOP = 4e-6, 6e-6
+STATIC_STOP = 10e-6
+BURST_STOP = 9e-6
+LOAD_READ_START, LOAD_READ_STOP = 11e-6, 13e-6
 RIPPLE_FREQUENCY, RIPPLE_PERIODS = 1e6, 10
-RIPPLE_START = 14e-6
+RIPPLE_START = 6e-6
 
 
 def emit(name, value):
@@ -43,16 +43,16 @@ def loop_state(waves, start, stop):
 def static(folder):
     waves = measure.read_wrdata(folder / "static.dat")
     time = waves["time"]
-    loop_state(waves, SETTLE_START, STATIC_STOP)
+    loop_state(waves, SETTLE_STOP, STATIC_STOP)
     vout = measure.column(waves, "v(vout)")
-    emit("vout", measure.mean_whole_periods(time, vout, SETTLE_START, STATIC_STOP))
-    emit("vout_pp", measure.peak_to_peak(time, vout, SETTLE_START, STATIC_STOP))
+    emit("vout", measure.mean_whole_periods(time, vout, SETTLE_STOP, STATIC_STOP))
+    emit("vout_pp", measure.peak_to_peak(time, vout, SETTLE_STOP, STATIC_STOP))
     supply = -measure.column(waves, "i(vin)")
-    emit("iq_ua", 1e6 * (measure.mean_whole_periods(time, supply, SETTLE_START, STATIC_STOP) - BACKGROUND_LOAD))
+    emit("iq_ua", 1e6 * (measure.mean_whole_periods(time, supply, SETTLE_STOP, STATIC_STOP) - BACKGROUND_LOAD))
     vl = measure.column(waves, "v(xdut.vl)")
-    emit("vl", measure.mean_whole_periods(time, vl, SETTLE_START, STATIC_STOP))
-    emit("vout_minus_vl_mv", 1e3 * measure.mean_whole_periods(time, vout - vl, SETTLE_START, STATIC_STOP))
-    emit("vg", measure.mean_whole_periods(time, measure.column(waves, "v(xdut.vg)"), SETTLE_START, STATIC_STOP))
+    emit("vl", measure.mean_whole_periods(time, vl, SETTLE_STOP, STATIC_STOP))
+    emit("vout_minus_vl_mv", 1e3 * measure.mean_whole_periods(time, vout - vl, SETTLE_STOP, STATIC_STOP))
+    emit("vg", measure.mean_whole_periods(time, measure.column(waves, "v(xdut.vg)"), SETTLE_STOP, STATIC_STOP))
 
 
 def burst(folder):
@@ -100,16 +100,18 @@ def rejection(folder):
 def startup(folder):
     waves = measure.read_raw(folder / "startup.raw")
     time = measure.column(waves, "time")
-    vout = measure.column(waves, "vout") if "vout" in waves else measure.column(waves, "v(vout)")
+    deck = folder / "run.sp" if (folder / "run.sp").is_file() else folder / "deck.sp"
+    (margin, name, pair), skipped = ratings.least_margin(ratings.flatten(deck), waves)
+    print(f"least margin at {name} ({pair}); not rated here: {', '.join(skipped) or 'none'}")
+    emit("margin_v", margin)
+    vout = measure.column(waves, "v(vout)")
+    for net in ("v(xdut.vg)", "v(xdut.vl)"):
+        emit(net[7:-1] + "_end", float(measure.column(waves, net)[-1]))
     outside = (vout < WINDOW_LOW) | (vout > WINDOW_HIGH)
     if outside[-1]:
         raise measure.WaveformError(f"VOUT ends outside its window at {vout[-1]:.3f} V")
     last = np.nonzero(outside)[0]
     emit("t_settle_us", 1e6 * (time[last[-1] + 1] if len(last) else time[0]))
-    deck = folder / "run.sp" if (folder / "run.sp").is_file() else folder / "deck.sp"
-    (margin, name, pair), skipped = ratings.least_margin(ratings.flatten(deck), waves)
-    print(f"note: least margin at {name} ({pair}); not rated here: {', '.join(skipped) or 'none'}")
-    emit("margin_v", margin)
 
 
 BENCHES = {"static": static, "burst": burst, "dc_load": dc_load, "rejection": rejection, "startup": startup}

@@ -34,8 +34,8 @@ class Device:
 
 # NETLIST
 
-def _logical_lines(path, seen=None):
-    """Lines of a deck with continuations joined, following relative .include files."""
+def _logical_lines(path, seen=None, follow_absolute=False):
+    """Lines of a deck with continuations joined, following its relative .include files."""
     path = Path(path)
     seen = seen if seen is not None else set()
     if path.resolve() in seen:
@@ -56,7 +56,7 @@ def _logical_lines(path, seen=None):
         if words[0].lower() == ".include":
             target = words[1].strip("'\"")
             # the kit's files are absolute paths and hold no design devices
-            if not Path(target).is_absolute():
+            if follow_absolute or not Path(target).is_absolute():
                 result.extend(_logical_lines(path.parent / target, seen))
             continue
         result.append(line)
@@ -68,13 +68,13 @@ def _split_instance(words):
     return nodes[:-1], nodes[-1].lower()
 
 
-def parse_deck(path):
+def parse_deck(path, follow_absolute=False):
     """Top-level instance lines and subcircuit bodies of a deck."""
     subckts = {}
     top = []
     current = None
     in_control = False
-    for line in _logical_lines(path):
+    for line in _logical_lines(path, follow_absolute=follow_absolute):
         words = line.split()
         key = words[0].lower()
         if key == ".control":
@@ -97,9 +97,9 @@ def parse_deck(path):
     return top, subckts
 
 
-def flatten(path):
+def flatten(path, follow_absolute=False):
     """Every kit device of the deck, with its nets named as ngspice names them."""
-    top, subckts = parse_deck(path)
+    top, subckts = parse_deck(path, follow_absolute)
     devices = []
 
     def visit(instances, prefix, netmap):

@@ -27,6 +27,9 @@ save v(vout) v(vg) v(vl) v(vgset)
 dc vgs 2.2 3.6 0.005
 meas dc vg_set find v(vgset) when v(vout)=1.82
 meas dc vl_at_set find v(vl) when v(vout)=1.82
+let slope = deriv(v(vout))
+meas dc gain_set find slope when v(vout)=1.82
+set follower_gain = "$&gain_set"
 let offset = 1000*(1.82 - vl_at_set)
 set vg_set = "$&vg_set"
 set vout_minus_vl_mv = "$&offset"
@@ -45,6 +48,7 @@ echo "vg_set = $vg_set"
 echo "vout_minus_vl_mv = $vout_minus_vl_mv"
 echo "droop_dc_mv = $droop_dc_mv"
 echo "efold_mv = $efold_mv"
+echo "follower_gain = $follower_gain"
 
 * AC FROM VIN
 * 5 mA load, gate floating on CG
@@ -55,6 +59,15 @@ let rej_db = -g1m
 echo "rejection_held_db = $&rej_db"
 meas ac vg1m find vdb(vg) at=1meg
 echo "vg_from_vin_db = $&vg1m"
+
+* OUTPUT CONDUCTANCE PATH ALONE
+* gate held by the bench source
+alter rg = 1m
+ac dec 5 100k 10meg
+meas ac gds1m find vdb(vout) at=1meg
+let rej_gds = -gds1m
+echo "rejection_gds_db = $&rej_gds"
+alter rg = 1g
 alter ibg dc = 100u
 
 * HELD-GATE BURST

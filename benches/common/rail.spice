@@ -7,6 +7,5 @@ rref vrefsrc vref 10k
 vclksrc clksrc 0 pulse(0 {vclk} 0 1n 1n 99n 200n)
 rclk clksrc clk 1k
 
-* CORE LOAD
+* CORE CAPACITANCE
 cload vout 0 50p
-ibg vout 0 dc 100u

@@ -1,0 +1,43 @@
+SHELL := /bin/bash
+CONFIG := signoff/letdown_rail.toml
+PYTHON ?= python3
+BLOCK_CORNERS := tt slow_cold fast_hot
+CROSSINGS := fast_cold fast_hot_low slow_hot
+BLOCK_BENCHES := follower_core comparator clock_gen pump startup bias
+
+.PHONY: burst test pytest signoff blocks budget crossings clean
+
+# MAIN JOB
+# the burst bench at typical, with a plot of VOUT through the burst
+burst:
+	signoff sim $(CONFIG) burst --corner tt
+	$(PYTHON) -m letdown.plot build/signoff/letdown_rail.sim.burst/spec/burst/tt_vdd_3.6/burst.dat build/burst_tt.png
+
+# TESTS
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	mkdir -p build
+	signoff run $(CONFIG) | tee build/signoff.log; \
+	status=$${PIPESTATUS[0]}; \
+	tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' && exit $$status; exit 1
+
+# BLOCK BENCHES
+blocks:
+	@for bench in $(BLOCK_BENCHES); do for corner in $(BLOCK_CORNERS); do \
+	  echo "== $$bench $$corner"; benches/blocks/run benches/blocks/$$bench.sp $$corner || exit 1; \
+	done; done
+
+budget: blocks
+	$(PYTHON) -m letdown.budget
+
+crossings:
+	@for bench in $(BLOCK_BENCHES); do for corner in $(CROSSINGS); do \
+	  echo "== $$bench $$corner"; benches/blocks/run benches/blocks/$$bench.sp $$corner || echo "FAILED $$bench $$corner"; \
+	done; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,67 @@
+.subckt clamp vin vss vg up upb nbias vclamp
+
+* VG SENSE
+* Three equal PMOS diodes, each well on its own source, tap VG at 2/3 and 1/3 with no body
+* effect. They run in weak inversion (a few nA); the MIM string beside them sets the same
+* ratio at high frequency and absorbs kickback from the amplifier inputs. l=10 keeps the
+* stack near 13 nA at tt and fast_hot.
+XS1 t2 t2 vg vg sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 ad=0.6 as=0.6 pd=2.2 ps=2.2
+XS2 t1 t1 t2 t2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 ad=0.6 as=0.6 pd=2.2 ps=2.2
+XS3 vss vss t1 t1 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 ad=0.6 as=0.6 pd=2.2 ps=2.2
+XCS1 vg t2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCS2 t2 t1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCS3 t1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* UP LEVEL BUFFER
+* NMOS pair because the up level (about 2 V) is above a PMOS pair's range at VIN 2.7 V. The
+* pass device is twenty times its diode, so the 1.6 uA tail can return about 30 uA against
+* the 11 uA that a run of up decisions draws; the 20 pF hold cap carries the lift packet.
+XUT ut nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.28 l=2 ad=0.768 as=0.768 pd=2.48 ps=2.48
+XUA ua t2 ut vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2.4 as=2.4 pd=5.2 ps=5.2
+XUB ub uhold ut vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2.4 as=2.4 pd=5.2 ps=5.2
+XULA ua ua vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=3.2 ps=3.2
+XULB ub ub vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=3.2 ps=3.2
+XUP uhold ua vin vin sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=24 as=24 pd=44.8 ps=44.8
+XUS uhold nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.252 as=0.252 pd=1.62 ps=1.62
+XCU uhold vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+* DOWN LEVEL BUFFER
+* PMOS pair for the down level (about 1 V), wells on their common source. Through a run of
+* down decisions phi1 returns about as much charge as the lift takes, so the pair idles near
+* the sink current and sits some 70 mV high. It is skewed 2:1 to split that offset with the
+* opposite one it takes while sourcing the alternating load.
+XDBN pb nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.252 as=0.252 pd=1.62 ps=1.62
+XDBP pb pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=2.2 ps=2.2
+XDT dt pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=3.2 ps=3.2
+XDA da t1 dt dt sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=2.4 as=2.4 pd=5.2 ps=5.2
+XDB db dhold dt dt sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=3.2 ps=3.2
+XDLA da da vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=3.2 ps=3.2
+XDLB db db vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=3.2 ps=3.2
+XDM dm db vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=3.2 ps=3.2
+XDMP dm dm vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=3.2 ps=3.2
+XDP dhold dm vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=12 as=12 pd=22.4 ps=22.4
+XDS dhold nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=2 ad=0.504 as=0.504 pd=2.04 ps=2.04
+XCD dhold vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* DECISION LEVEL SHIFTER
+* wide pull-downs and long loads, as in the pump, so that up at 1.1 V still flips it
+XLN1 xub up vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=5.2 ps=5.2
+XLN2 xu upb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=5.2 ps=5.2
+XLP1 xub xu vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.252 as=0.252 pd=1.62 ps=1.62
+XLP2 xu xub vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.252 as=0.252 pd=1.62 ps=1.62
+XLN3 xun xu vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.2 ps=2.2
+XLP3 xun xu vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=3.2 ps=3.2
+XLN4 xubn xub vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.2 ps=2.2
+XLP4 xubn xub vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=3.2 ps=3.2
+
+* OUTPUT SELECT
+* Both gates of each switch open on the pulled-down shifter edge, so the held levels are never
+* shorted. XSUP is the wide device because the up level leaves XSUN little gate drive.
+XSUN vclamp xu uhold vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=3.2 ps=3.2
+XSUP vclamp xun uhold vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=11.2 ps=11.2
+XSDN vclamp xub dhold vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=5.2 ps=5.2
+XSDP vclamp xubn dhold vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=3.2 ps=3.2
+
+* WIRE ESTIMATES
+Cvclamp vclamp vss 20f
+.ends

@@ -1,0 +1,80 @@
+import math
+
+import pytest
+
+from letdown import budget
+
+
+def write_logs(root, corner, droop_mv, trip_mv=0.5, step_mv=1.5):
+    figures = {
+        "follower_core": {"follower_gain": 0.82, "vout_minus_vl_mv": 2.0, "burst_droop_mv": droop_mv,
+                          "burst_rise_mv": 0.1, "vg_from_vin_db": -34.0, "rejection_gds_db": 55.0},
+        "comparator": {"trip_vfb_up_mv": trip_mv, "trip_vfb_down_mv": -trip_mv},
+        "pump": {"step_up_mv": step_mv, "step_down_mv": -step_mv},
+    }
+    for bench, values in figures.items():
+        folder = root / bench / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text("".join(f"{k} = {v}\n" for k, v in values.items()))
+
+
+def test_nominal_is_the_divider_ratio():
+    assert budget.nominal() == pytest.approx(1.824)
+
+
+def test_divider_term_known_answer():
+    # 0.56 % per segment, 25 and 13 in series, times 1 - 25/38
+    sigma = 0.0206 / math.sqrt(13.6)
+    expected = 3 * 1.824 * (13 / 38) * math.hypot(sigma / 5, sigma / math.sqrt(13))
+    assert budget.divider_3sigma(1.824) == pytest.approx(expected)
+    assert 3e-3 < expected < 4.5e-3
+
+
+def test_comparator_term_scales_with_area():
+    small = budget.comparator_3sigma()
+    budget_w = budget.PAIR_W
+    try:
+        budget.PAIR_W = 4 * budget_w
+        assert budget.comparator_3sigma() == pytest.approx(small / 2)
+    finally:
+        budget.PAIR_W = budget_w
+
+
+def test_worst_stack_is_picked_in_both_orders(tmp_path, monkeypatch):
+    monkeypatch.setattr(budget, "BLOCKS", tmp_path)
+    write_logs(tmp_path, "tt", droop_mv=90.0)
+    write_logs(tmp_path, "fast_hot", droop_mv=120.0)
+    for order in (("tt", "fast_hot"), ("fast_hot", "tt")):
+        text = budget.report([budget.corner_budget(c) for c in order])
+        assert text.splitlines()[-1].startswith("worst stack: fast_hot")
+
+
+def test_droop_lowers_the_worst_stack_not_raises_it(tmp_path, monkeypatch):
+    monkeypatch.setattr(budget, "BLOCKS", tmp_path)
+    write_logs(tmp_path, "tt", droop_mv=100.0)
+    b = budget.corner_budget("tt")
+    assert b["worst_low"] == pytest.approx(b["nominal"] - b["control"] - 0.100)
+    assert b["worst_high"] > b["nominal"]
+
+
+def test_rejection_paths_add(tmp_path, monkeypatch):
+    monkeypatch.setattr(budget, "BLOCKS", tmp_path)
+    write_logs(tmp_path, "tt", droop_mv=90.0)
+    b = budget.corner_budget("tt")
+    assert b["rejection_db"] < min(b["cgd_path_db"], b["gds_path_db"])
+    assert b["cgd_path_db"] == pytest.approx(34.0 - 20 * math.log10(0.82 * 1.6))
+
+
+def test_missing_block_log_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(budget, "BLOCKS", tmp_path)
+    with pytest.raises(budget.BudgetError, match="missing"):
+        budget.corner_budget("tt")
+
+
+def test_missing_figure_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(budget, "BLOCKS", tmp_path)
+    write_logs(tmp_path, "tt", droop_mv=90.0)
+    log = tmp_path / "pump" / "tt" / "run.log"
+    log.write_text("step_up_mv = 1.5\n")
+    with pytest.raises(budget.BudgetError, match="step_down_mv"):
+        budget.corner_budget("tt")
