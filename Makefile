@@ -10,8 +10,8 @@ BLOCK_BENCHES := follower_core comparator clock_gen pump startup bias
 # MAIN JOB
 # the burst bench at typical, with a plot of VOUT through the burst
 burst:
-	signoff sim $(CONFIG) burst --corner tt
-	$(PYTHON) -m letdown.plot build/signoff/letdown_rail.sim.burst/spec/burst/tt_vdd_3.6/burst.dat build/burst_tt.png
+	signoff sim $(CONFIG) burst --corner tt --samples 0
+	$(PYTHON) -m letdown.plot build/signoff/letdown_rail.sim.burst/spec/burst/tt/burst.dat build/burst_tt.png
 
 # TESTS
 test: pytest signoff

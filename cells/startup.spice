@@ -41,10 +41,11 @@ XPW2 well vin vg well sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
 + ad=1.2 as=1.2 pd=3.2 ps=3.2
 
 * VL DETECTOR
-* XPLL is a quarter of XPD; the long XNL puts the trip near 1.4 V against that load
+* XPLL is a quarter of XPD; the long XNL puts the trip near 1.66 V against that load, so that
+* the pump has about 0.2 V of VG left to cover after release
 XPLL dl pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 nf=1
 + ad=3 as=3 pd=6.2 ps=6.2
-XNL dl vl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=5 nf=1
+XNL dl vl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=9 nf=1
 + ad=0.6 as=0.6 pd=2.2 ps=2.2
 
 * VG DETECTOR

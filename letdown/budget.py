@@ -91,7 +91,7 @@ def corner_budget(corner):
     where = f"{corner}"
     gain = need(follower, "follower_gain", where)
     vout = nominal()
-    trips = [need(comparator, name, where) for name in ("trip_vfb_up_mv", "trip_vfb_down_mv")]
+    trips = [need(comparator, name, where) for name in ("error_dc_rising_mv", "error_dc_falling_mv")]
     step = max(abs(need(pump, "step_up_mv", where)), abs(need(pump, "step_down_mv", where))) * 1e-3
     systematic = {
         "reference and kickback": 1e-3 * max(abs(t) for t in trips) * SEGMENTS / TAP,

@@ -9,7 +9,7 @@ def write_logs(root, corner, droop_mv, trip_mv=0.5, step_mv=1.5):
     figures = {
         "follower_core": {"follower_gain": 0.82, "vout_minus_vl_mv": 2.0, "burst_droop_mv": droop_mv,
                           "burst_rise_mv": 0.1, "vg_from_vin_db": -34.0, "rejection_gds_db": 55.0},
-        "comparator": {"trip_vfb_up_mv": trip_mv, "trip_vfb_down_mv": -trip_mv},
+        "comparator": {"error_dc_rising_mv": trip_mv, "error_dc_falling_mv": -trip_mv},
         "pump": {"step_up_mv": step_mv, "step_down_mv": -step_mv},
     }
     for bench, values in figures.items():

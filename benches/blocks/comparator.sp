@@ -1,90 +1,92 @@
-* comparator block bench
-.include {root}/cells/comparator.spice
-.include {root}/cells/clock_gen.spice
+comparator block bench
 .include {root}/cells/divider.spice
-
-.param period=200n
+.include {root}/cells/clock_gen.spice
+.include {root}/cells/comparator.spice
 
 * SUPPLY RAMP
-* 1 mV of VL per clock period across 1.824 V plus and minus 20 mV, up and then down
-Vramp vl_source 0 pwl(0 1.804 1u 1.804 9u 1.844 9.4u 1.844 17.4u 1.804 17.6u 1.804)
-Rvl vl_source vl 10
-Xdiv vl vfb 0 divider
+* VL holds for 1 us, rises 30 mV over 12 us (0.5 mV per clock period) and falls back
+VRAMP supply 0 pwl(0 1.809 1u 1.809 13u 1.839 25u 1.809)
+RVL supply vl 10
+Xdivider vl vfb 0 divider
 
 * REFERENCE
-Vref_source ref_source 0 {vref}
-Rref ref_source vref 10k
+VREF reference 0 {vref}
+RREF reference vref 10k
 
 * CLOCK
-Vclk clk_source 0 pulse(0 {vclk} 50n 1n 1n 99n {period})
-Rclk clk_source clk 1k
-Xgen vl 0 clk clk_cmp phi1 phi1b phi2 phi2b clock_gen
-XL1 phi1 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XL1b phi1b 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XL2 phi2 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XL2b phi2b 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+VCLK clock 0 pulse(0 {vclk} 0 1n 1n 99n 200n)
+RCLK clock clk 1k
+Xclock vl 0 clk clk_cmp phi1 phi1b phi2 phi2b clock_gen
 
-* DEVICE UNDER TEST
-Xcmp vl 0 vfb vref clk_cmp phi2 phi2b up upb comparator
-XLu up 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XLub upb 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-.ic v(xcmp.down_hold)=0 v(xcmp.copy_n)=0
+* COMPARATOR UNDER TEST
+Xcomparator vl 0 vfb vref clk_cmp phi2 phi2b up upb comparator
 
-* The default tolerance lets the latch resolve a few millivolts the wrong way, so it is tightened.
-.options reltol=1e-4
+* IDEAL DRIVE
+* same cell with zero-impedance inputs, at the divider's ideal ratio of the ramp
+EIDEAL vfb_ideal 0 supply 0 0.657894737
+VIDEAL vref_ideal 0 {vref}
+Xideal vl 0 vfb_ideal vref_ideal clk_cmp phi2 phi2b up_ideal upb_ideal comparator
 
-* both latch outputs sit at VL in reset, so their sum marks the decision
-Bsum decision 0 v = v(xcmp.outa) + v(xcmp.outb)
+* LOADS
+CP1 phi1 0 150f
+CP1B phi1b 0 150f
+CP2 phi2 0 150f
+CP2B phi2b 0 150f
+CUP up 0 20f
+CUPB upb 0 20f
+CUPI up_ideal 0 20f
+CUPBI upb_ideal 0 20f
 
-.save v(vl) v(vfb) v(vref) v(clk_cmp) v(phi2) v(up) v(upb) v(decision)
+.save v(supply) v(vl) v(vfb) v(vref) v(vfb_ideal) v(clk_cmp) v(up) v(up_ideal)
++ v(xcomparator.outa) v(xcomparator.outb)
 
 .control
-tran 0.05n 17.6u 0 0.1n
-let vh = 0.91
+set num_threads=1
+tran 0.05n 25u 0 0.2n
+let half = 0.5*v(vl)[0]
+let split = abs(v(xcomparator.outa) - v(xcomparator.outb))
 
-* RAMP UP: up to down
-meas tran t_down when v(up)=vh fall=1 td=1u
-let t_stop = t_down
-meas tran t_strobe_down when v(clk_cmp)=vh rise=last from=1u to=$&t_stop
-let t_sample = t_strobe_down - 1n
-meas tran vfb_down find v(vfb) at=$&t_sample
-meas tran vl_down find v(vl) at=$&t_sample
-let t_start = t_strobe_down
-meas tran decide_down trig at=$&t_start targ v(decision) val=2.73 fall=1 td=$&t_start
+* deciding strobes: up falls on the rising ramp and rises on the falling ramp
+meas tran flip_rising when v(up)=$&half fall=1 from=1u
+meas tran flip_falling when v(up)=$&half rise=1 from=13u
+meas tran ideal_rising when v(up_ideal)=$&half fall=1 from=1u
+meas tran ideal_falling when v(up_ideal)=$&half rise=1 from=13u
+meas tran strobe_rising when v(clk_cmp)=$&half rise=last to=$&flip_rising
+meas tran strobe_falling when v(clk_cmp)=$&half rise=last to=$&flip_falling
+meas tran ideal_strobe_rise when v(clk_cmp)=$&half rise=last to=$&ideal_rising
+meas tran ideal_strobe_fall when v(clk_cmp)=$&half rise=last to=$&ideal_falling
 
-* RAMP DOWN: down to up
-meas tran t_up when v(up)=vh rise=1 td=9.2u
-let t_stop = t_up
-meas tran t_strobe_up when v(clk_cmp)=vh rise=last from=9.2u to=$&t_stop
-let t_sample = t_strobe_up - 1n
-meas tran vfb_up find v(vfb) at=$&t_sample
-meas tran vl_up find v(vl) at=$&t_sample
+* inputs 1 ns ahead of each deciding strobe
+let at_rising = strobe_rising - 1n
+let at_falling = strobe_falling - 1n
+let at_ideal_rising = ideal_strobe_rise - 1n
+let at_ideal_falling = ideal_strobe_fall - 1n
+meas tran vfb_rising find v(vfb) at=$&at_rising
+meas tran vfb_falling find v(vfb) at=$&at_falling
+meas tran vl_rising find v(vl) at=$&at_rising
+meas tran vl_falling find v(vl) at=$&at_falling
+meas tran ideal_vfb_rising find v(vfb_ideal) at=$&at_ideal_rising
+meas tran ideal_vfb_falling find v(vfb_ideal) at=$&at_ideal_falling
+meas tran split_rising when split=$&half rise=1 from=$&strobe_rising
+meas tran split_falling when split=$&half rise=1 from=$&strobe_falling
 
-* LARGE INPUT
-* first strobe after settling, vfb about 13 mV below vref
-meas tran decide_large trig v(clk_cmp) val=vh rise=1 td=1u targ v(decision) val=2.73 fall=1 td=1u
-
-* extra flips on one ramp would mean the decision chatters near the trip point
-let t_down_again = 0
-let t_up_again = 0
-meas tran t_down_again when v(up)=vh fall=2 td=1u
-meas tran t_up_again when v(up)=vh rise=2 td=9.2u
-
-let trip_vfb_rising_mv = (vfb_down - 1.2)*1e3
-let trip_vfb_falling_mv = (vfb_up - 1.2)*1e3
-let trip_vl_rising_mv = (vl_down - 1.824)*1e3
-let trip_vl_falling_mv = (vl_up - 1.824)*1e3
-let decision_flip_ns = decide_down*1e9
-let decision_large_ns = decide_large*1e9
-let chatter_rising = t_down_again gt 0
-let chatter_falling = t_up_again gt 0
-echo "trip_vfb_rising_mv = $&trip_vfb_rising_mv"
-echo "trip_vfb_falling_mv = $&trip_vfb_falling_mv"
-echo "trip_vl_rising_mv = $&trip_vl_rising_mv"
-echo "trip_vl_falling_mv = $&trip_vl_falling_mv"
-echo "decision_large_ns = $&decision_large_ns"
-echo "decision_flip_ns = $&decision_flip_ns"
-echo "chatter_rising = $&chatter_rising"
-echo "chatter_falling = $&chatter_falling"
+* trip_vfb is the pin voltage, trip_dc the divider's own value VL*25/38, which
+* leaves out what is left of the previous kickbacks
+let trip_vfb_rising_mv = (vfb_rising - 1.2)*1e3
+let trip_vfb_falling_mv = (vfb_falling - 1.2)*1e3
+let trip_dc_rising_mv = (vl_rising*25/38 - 1.2)*1e3
+let trip_dc_falling_mv = (vl_falling*25/38 - 1.2)*1e3
+let trip_ideal_rising_mv = (ideal_vfb_rising - 1.2)*1e3
+let trip_ideal_falling_mv = (ideal_vfb_falling - 1.2)*1e3
+let error_vfb_rising_mv = trip_vfb_rising_mv - trip_ideal_rising_mv
+let error_vfb_falling_mv = trip_vfb_falling_mv - trip_ideal_falling_mv
+let error_dc_rising_mv = trip_dc_rising_mv - trip_ideal_rising_mv
+let error_dc_falling_mv = trip_dc_falling_mv - trip_ideal_falling_mv
+let decision_rising_ns = (split_rising - strobe_rising)*1e9
+let decision_falling_ns = (split_falling - strobe_falling)*1e9
+print trip_vfb_rising_mv trip_vfb_falling_mv trip_dc_rising_mv trip_dc_falling_mv
+print trip_ideal_rising_mv trip_ideal_falling_mv
+print error_vfb_rising_mv error_vfb_falling_mv error_dc_rising_mv error_dc_falling_mv
+print decision_rising_ns decision_falling_ns
 .endc
 .end

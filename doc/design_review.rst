@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reading and by hand calculation, with a few
+block simulations of the follower and comparator. The table below keeps each finding with the run that
+now covers it and the figure that run gave on the first-cut transistor schematic. Rows marked *open*
+are still listed in ``signoff/pending``.
+
+Unless a row names another run, the figures come from ``signoff run signoff/letdown_rail.toml`` of
+2026-12-21 (build/signoff/letdown_rail/spec) and from the block benches run with ``make blocks``
+(build/blocks) on the same day.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - R1
+     - Comparator kickback on the high-impedance divider tap holds vfb tens of mV high, so VOUT sits
+       45 to 240 mV high.
+     - serious
+     - Equal 1.07 pF MIM on vfb and vref inside the comparator; divider at 10 uA (40 kOhm tap).
+     - Comparator block bench through the real divider and 10 kOhm reference: trip within
+       R1_COMPARATOR of ideal drive at tt, slow_cold and fast_hot. static_vout R1_STATIC.
+   * - R2
+     - At VIN 2.7 V the pump's top plate cannot be switched by NMOS gated at VIN, and a PMOS with its
+       well on VIN forward-biases once VG exceeds VIN, so every cycle pumps down.
+     - serious
+     - Top-plate PMOS switches with wells on VG, gated by a capacitive level shifter from a VIN
+       swing, NMOS in parallel on the vclamp side, bottom plate lifted after the top plate meets VG.
+     - Pump and clamp block bench at VIN 2.7 V, 20 up, 20 down and 20 alternating decisions: steps
+       R2_PUMP. static_vout at 2.7 V R2_STATIC.
+   * - R3
+     - A startup fed from the VL bias carries nothing while VL is 0, so VG only gets the Cgd share of
+       the VIN ramp.
+     - serious
+     - Startup biased from VIN alone, released by its own VL and VG detectors.
+     - Startup block bench: R3_BLOCK. startup row from every node at 0: R3_ROW.
+   * - R4
+     - At VIN 2.7 V the startup cannot lift VG to its settled value, and a startup that stays on
+       conducts back into VIN once the pump lifts VG above it.
+     - serious
+     - Release when VL passes about 1.66 V or VG comes within 0.3 V of VIN; the output switch's well
+       and gate follow max(VIN, VG).
+     - Reverse current from VG at VIN + 0.6 V: R4_REVERSE. Own row startup_low (ramp to 2.7 V at
+       every corner): R4_ROW. *Open.*
+   * - R5
+     - The clock pin reaches 1.98 V, over the thin-oxide rating, and a margin taken at chosen nodes
+       would miss it.
+     - serious
+     - Thick-oxide clock input stage on VL; margin_v over every terminal pair of every kit device.
+     - rating row (startup bench at 4.5 V, every corner): R5_ROW. *Open.*
+   * - R6
+     - The follower droops 1.3 to 1.6 kT/q per e-fold of current and Cgs is about 24 pF, so the
+       burst droop exceeds its allotment at 85 C.
+     - serious
+     - output_cap of 195 pF, nominal 1.824 V, control accuracy held to 30 mV, L of 1 um and CG of
+       400 pF; the budget takes droop from the follower block bench.
+     - Follower block bench with a held gate: burst droop R6_BLOCK. burst rows: R6_ROW.
+   * - R7
+     - Cgd into VG and the output conductance add in phase, and the loop follows a VG tone, leaving
+       the 1 MHz rejection near 25 dB.
+     - serious
+     - L of 1 um for MN and MR, CG of about 400 pF.
+     - Follower block .ac: R7_BLOCK. rejection row in transient with the loop: R7_ROW.
+   * - R8
+     - The extracted core with one instance per finger makes every run 10 to 15 times slower.
+     - serious
+     - MN in wide fingers; one extracted static run timed at the first layout landing.
+     - Not run yet: the core is not drawn. The schematic run times per bench are in the README.
+   * - R9
+     - Settled VG spans about 0.3 V over corners, so a bench started from one VG is still slewing
+       when it measures.
+     - moderate
+     - VG preset from the temperature for the first 1 us; every bench prints the first decision
+       reversal and its measurement refuses a window in which the loop still slews.
+     - static at every corner: first reversal R9_FIRST.
+   * - R10
+     - A decision that reaches vclamp while phi2 still drives the bottom plate moves up to two steps.
+     - moderate
+     - Copy latch in the comparator, transparent only while phi2 is low; clamp levels buffered for
+       the phi2 lift.
+     - Pump bench alternating against held step R10_PUMP. static vout_pp R10_STATIC.
+   * - R11
+     - Every VL consumer draws through MR, so an unplanned density ratio moves VOUT against VL.
+     - moderate
+     - Replica sink sized so that all VL consumers give MN's current density; bias tracks IB.
+     - static prints VOUT - VL: R11_STATIC. Bias block bench: VL total within R11_BIAS of
+       (IB + 100 uA)/9.
+   * - R12
+     - A 10 mA step sags VG through Cgs and the loop needs a few us to restore it, so an early
+       reading overstates droop.
+     - moderate
+     - dc_load reads 5 to 7 us after the step, with the settled check.
+     - dc_load prints VG before the step and at the reading: R12_ROW.
+
+Second review
+-------------
+
+A second reading of the plan found one case that held.
+
+- **Start-up at VIN 2.7 V can stick below the window.** At slow_cold the startup releases on VG
+  nearing VIN at about 2.45 V, with VL near 1.30 V. The bias of the clamp comes from VL, so at that
+  VL the clamp's up level reaches only about 1.15 V against the 1.63 V needed, and the pump steps VG
+  down even on up decisions. The own row startup_low (ramp to 2.7 V at every corner) covers it and
+  is open in ``signoff/pending``. The fix we expect to make is a clamp bias taken from VIN, so
+  that the up level does not depend on VL.
