@@ -26,10 +26,15 @@ signoff:
 	tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' && exit $$status; exit 1
 
 # BLOCK BENCHES
+# the pump and clamp are judged at VIN 2.7 V, where VG sits above VIN
 blocks:
 	@for bench in $(BLOCK_BENCHES); do for corner in $(BLOCK_CORNERS); do \
 	  echo "== $$bench $$corner"; benches/blocks/run benches/blocks/$$bench.sp $$corner || exit 1; \
 	done; done
+	@for corner in $(BLOCK_CORNERS) fast_cold; do \
+	  echo "== pump $$corner at 2.7 V"; \
+	  VDD=2.7 benches/blocks/run benches/blocks/pump.sp $$corner build/blocks/pump/$${corner}_vdd2v7 || exit 1; \
+	done
 
 budget: blocks
 	$(PYTHON) -m letdown.budget

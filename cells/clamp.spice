@@ -14,9 +14,10 @@ XCS3 t1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * UP LEVEL BUFFER
 * NMOS pair because the up level (about 2 V) is above a PMOS pair's range at VIN 2.7 V. The
-* pass device is twenty times its diode, so the 1.6 uA tail can return about 30 uA against
-* the 11 uA that a run of up decisions draws; the 20 pF hold cap carries the lift packet.
-XUT ut nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.28 l=2 ad=0.768 as=0.768 pd=2.48 ps=2.48
+* pass device is twenty times its diode. The 5 uA tail is sized for start-up at VIN 2.7 V, where
+* VL and so nbias are low and a 1.6 uA tail left the up level 0.45 V short; the 20 pF hold cap
+* carries the lift packet.
+XUT ut nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2.4 as=2.4 pd=5.2 ps=5.2
 XUA ua t2 ut vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2.4 as=2.4 pd=5.2 ps=5.2
 XUB ub uhold ut vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2.4 as=2.4 pd=5.2 ps=5.2
 XULA ua ua vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=3.2 ps=3.2
