@@ -11,8 +11,14 @@ Loop and benches
   its inputs, which is the default voltage tolerance at 1 V. Fix: the row benches run at
   ``reltol=3e-4`` (within 6 mV of the 1e-4 result, 40% faster), and the comparator block bench at 1e-4.
 - **Start-up never reached the window.** At typical, VIN 3.6 V, the startup released VG at 2.49 V
-  with VL at 1.42 V, the comparator asked for up every cycle, and VG stayed there. Cause and fix are
-  in the start-up entries below.
+  with VL at 1.42 V and VG then stayed there. Cause: the first comparator took random decisions at
+  that VL (up on about half the cycles with vfb 0.28 V below vref). Fix: the comparator below.
+- **Planted divider fault not caught.** With the tap one segment off, VG has 0.1 V to slew, so the
+  static bench refused its window as still slewing and printed no figure, which is no catch. Fix:
+  the static bench settles for 14 us before its 4 us window.
+- **Rejection window refused at its own end.** 6 us plus ten 1 us periods came out a rounding step
+  past the 16 us stop time. Fix: the window check allows a relative slack of 1e-9 and the bench runs
+  to 16.2 us.
 - **VOUT below vss at power-up.** The startup bench first loaded VOUT with an ideal 100 uA sink,
   which pulled the unpowered rail to -0.29 V and forward-biased the follower's source junction.
   Fix: the background load is 18 kOhm in the startup bench, so it draws 100 uA only at 1.8 V.
@@ -22,6 +28,14 @@ Loop and benches
 
 Comparator and clock
 --------------------
+
+- **StrongARM left unresolved in the loop.** The first comparator (reset devices on its sense nodes,
+  a fast 1/0.15 tail) resolved in its own bench at ``reltol=1e-4`` and a 0.1 ns step, but in the
+  whole loop at the row benches' tolerance both outputs often sat at 0.87 V for the whole strobe, so
+  the hold latch kept its old decision. At VIN 2.7 V the loop then ran a slow 20 mV limit cycle on VG,
+  and at start-up it decided up only half the time. Its sense nodes also rose to 2.3 V at fast_hot,
+  where one device pair saw 1.99 V against the 1.95 V thin-oxide rating. Fix: a second design with an 8/1 pair, a slow 0.42/2 tail and reset on
+  outa and outb only, which resolves every strobe in the loop (tt, 2.7 V, 25 strobes checked).
 
 - **Decision held at 5 mV of input.** The set-reset latch loaded outa and outb unequally, so the
   comparator had a memory and about 6 mV of hysteresis. Fix: equal inverters on outa and outb ahead
@@ -52,3 +66,11 @@ Startup and bias
 - **Floating node kicked to 4 V.** A series pair of long PMOS left a floating middle node. Fix: one device.
 - **VL trip too high.** The VL detector tripped near 1.68 V. Fix: shorter detector device, trip about 1.44 V.
 - **Release latch half-set at slow_cold.** Fix: stronger set devices and a longer hold device.
+- **Start-up too slow at slow_cold, 3.6 V.** The startup released at VL 1.46 V (VG 2.65 V), and the
+  pump needed 70 us for the rest, so VOUT settled at 95 us against 80 us. Fix: the VL detector's
+  device lengthened from 5 to 9 um, so release comes at VL 1.66 to 1.68 V and the rail settles in
+  20 to 24 us at 3.6 V.
+- **Start-up stuck at VIN 2.7 V, slow_cold.** Release there comes from the VG detector at VG 2.45 V
+  and VL 1.30 V. The clamp's bias follows VL, so its up buffer had a 0.6 uA tail and held the up
+  level at 1.15 V against 1.6 V, and the pump stepped VG down on up decisions. Fix: the up buffer's
+  tail widened to 5 uA at typical; the rail now settles in 72 us at slow_cold, 2.7 V.

@@ -46,7 +46,32 @@ Each block is one hand-written SPICE subcircuit under `cells/`, and `cells/letdo
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the transistor schematic with estimated wire loads (no layout is drawn yet), from `signoff run signoff/letdown_rail.toml` of 2026-12-21 on this design (its build/signoff/letdown_rail/spec/table.md). Rows marked (extracted core) will be judged on the extracted core once it is drawn.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| VOUT minimum through the burst pattern, typical corner alone | at least 1.62 | 1.7302 | V | tt | 1.7302 | 1.7302 | met on the schematic |
+| VOUT maximum through the burst pattern, typical corner alone | at most 1.98 | 1.8286 | V | tt | 1.8286 | 1.8286 | met on the schematic |
+| VOUT minimum through the burst pattern, VIN 2.7 to 4.5 V (extracted core) | at least 1.62 | 1.7181 | V | fast_hot vdd=2.7 | 1.7181 | 1.7414 | met on the schematic |
+| VOUT maximum through the burst pattern, VIN 2.7 to 4.5 V (extracted core) | at most 1.98 | 1.8343 | V | fast_hot vdd=2.7 | 1.8267 | 1.8343 | met on the schematic |
+| Static VOUT at 100 uA load, VIN 2.7 to 4.5 V, untrimmed (extracted core) | at least 1.74, at most 1.86 | 1.8226 | V | tt vdd=3.6 | 1.8152 | 1.8226 | met on the schematic |
+| Static VOUT at 100 uA load, VIN 2.7 and 4.5 V, fixed-seed mismatch at typical (extracted core) | at least 1.74, at most 1.86 | 1.8301 | V | tt vdd=4.5 sample 8 | 1.8176 | 1.8301 | met on the schematic |
+| Loop stability: VOUT limit-cycle ripple at 100 uA load, peak to peak | at most 0.02 | 0.0098117 | V | slow_cold vdd=3.6 | 0.0056121 | 0.0098117 | met on the schematic |
+| Quiescent current, excluding the reference and clock | at most 350 | 309.33 | uA | tt vdd=3.6 | 309.33 | 309.33 | met on the schematic |
+| VOUT with 10 mA DC load at VIN 2.7 V | at least 1.62 | 1.7048 | V | slow_cold | 1.7048 | 1.7048 | met on the schematic |
+| Time from the start of a 0 to 3.6 V, 10 us VIN ramp until VOUT enters 1.62 to 1.98 V and stays | at most 80 | 23.814 | us | slow_cold vdd=3.6 | 19.751 | 23.814 | met on the schematic |
+| Least margin of any device to its voltage rating, VIN ramped to 4.5 V | at least 0 | -1.263 | V | slow_cold vdd=4.5 | -1.263 | -1.1546 | missed on the schematic |
+| 1 MHz rejection from VIN to VOUT, 100 mV on 3.6 V, 5 mA load, in transient | at least 26 | 30.042 | dB | tt vdd=3.6 | 30.042 | 34.051 | met on the schematic |
+| Behavioural model against the transistors: minimum VOUT on the burst pattern | at most 0.025 |  | V |  |  |  | not measured |
+| DC droop from 100 uA to 10 mA load | at most 0.1 | 0.16047 | V | fast_hot | 0.11543 | 0.16047 | missed on the schematic (stretch) |
+| Limit-cycle ripple at 100 uA load, peak to peak | at most 0.01 | 0.0098117 | V | slow_cold vdd=3.6 | 0.0056121 | 0.0098117 | met on the schematic (stretch) |
+| Time from the start of a 0 to 2.7 V, 10 us VIN ramp until VOUT enters 1.62 to 1.98 V and stays | at most 80 | 71.933 | us | slow_cold vdd=2.7 | 38.739 | 71.933 | met on the schematic |
+
+The last row is the project's own (start-up from the lowest supply). Two binding rows are open and listed in `signoff/pending`: the device rating margin, because junctions in the pump, clamp and startup forward-bias during switching and start-up, and the model's agreement, because the behavioural model is not built yet. The DC droop stretch row is not met (115 to 160 mV).
+
+![VOUT and VG through the burst at the typical corner](doc/burst_tt.png)
+
+The plot is from `make burst` (the burst bench at tt, 3.6 V) of 2026-12-21. The loop toggles VG by about 2 mV steps from 1.2 us on, the burst starts at 6 us, and VG is pulled back by the loop within the burst.
 
 ## Running it
 
@@ -66,4 +91,14 @@ make test
 
 `make blocks` runs the block benches under `benches/blocks/` at tt, slow_cold and fast_hot, `make budget` prints the error budget from them, and `make crossings` runs them at the corner crossings (outside CI). After a change to the cells, `python3 -m letdown.nets` rewrites the list of nets that the startup bench saves.
 
-BENCH_TIMES
+## Run times in CI
+
+Each bench's run time per run, on 8 cores with eight runs at once, from the same sign-off run. The whole `signoff run` took about 20 minutes there, of which the spec check took 18 minutes.
+
+| Bench | Runs | Seconds per run |
+|---|---|---|
+| static | 29, and 9 more for the planted divider fault | 65 to 121 |
+| burst | 7 | 55 to 67 |
+| dc_load | 3 | 47 to 58 |
+| startup | 9 | 337 to 442 |
+| rejection | 3 | 66 to 75 |
