@@ -6,9 +6,9 @@ block simulations of the follower and comparator. The table below keeps each fin
 now covers it and the figure that run gave on the first-cut transistor schematic. Rows marked *open*
 are still listed in ``signoff/pending``.
 
-Unless a row names another run, the figures come from ``signoff run signoff/letdown_rail.toml`` of
-2026-12-21 (build/signoff/letdown_rail/spec) and from the block benches run with ``make blocks``
-(build/blocks) on the same day.
+Unless a row names another run, the figures come from ``signoff run signoff/letdown_rail.toml`` as
+``.ci/run`` ran it on a clean clone on 2026-12-21 (build/signoff/letdown_rail/spec), and from the
+block benches run with ``make blocks`` (build/blocks) on the same day.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +33,7 @@ Unless a row names another run, the figures come from ``signoff run signoff/letd
      - Top-plate PMOS switches with wells on VG, gated by a capacitive level shifter from a VIN
        swing, NMOS in parallel on the vclamp side, bottom plate lifted after the top plate meets VG.
      - Pump and clamp block bench at VIN 2.7 V, 20 up, 20 down and 20 alternating decisions: steps
-       of 2.18 mV up and -1.90 mV down at tt, each within 30% of Cp times the measured clamp offset over C_VG (ratios 0.95 up, 1.13 to 1.16 down), and VIN-tied well current under 1 nA. static_vout at 2.7 V inside 1.8152 to 1.8226 V at every corner.
+       up/down of 2.18/-1.90 mV at tt, 2.21/-1.97 mV at slow_cold, 1.89/-1.48 mV at fast_hot and 1.91/-1.71 mV at ff, -20 C, each of the right sign and within 30% of Cp times the measured clamp offset over C_VG (ratios 0.95 up, 1.13 to 1.15 down), with at most 0.03 nA into any VIN-tied well. static_vout at 2.7 V inside 1.8152 to 1.8226 V at every corner.
    * - R3
      - A startup fed from the VL bias carries nothing while VL is 0, so VG only gets the Cgd share of
        the VIN ramp.
@@ -46,14 +46,14 @@ Unless a row names another run, the figures come from ``signoff run signoff/letd
      - serious
      - Release when VL passes about 1.66 V or VG comes within 0.3 V of VIN; the output switch's well
        and gate follow max(VIN, VG).
-     - Reverse current from VG at VIN + 0.6 V: -0.22 to -0.33 nA, so none flows from VG into VIN. Own row startup_low (ramp to 2.7 V at
+     - Reverse current from VG at VIN + 0.6 V: -0.22 to -0.33 nA, that is, only a fraction of a nA of leakage, flowing from VIN into VG. Own row startup_low (ramp to 2.7 V at
        every corner): 38.7 to 71.9 us, met.
    * - R5
      - The clock pin reaches 1.98 V, over the thin-oxide rating, and a margin taken at chosen nodes
        would miss it.
      - serious
      - Thick-oxide clock input stage on VL; margin_v over every terminal pair of every kit device.
-     - rating row (startup bench at 4.5 V, every corner): -1.15 to -1.26 V, missed on junction forward bias in the pump and startup (see pending). *Open.*
+     - rating row (startup bench at 4.5 V, every corner): -1.15 to -1.26 V, missed on junction forward bias in the pump and startup. The clock pin reaches 1.98 V at fast_hot on thick-oxide gates only, whose gate-oxide margin is 3.49 V at the least (fast_hot). *Open.*
    * - R6
      - The follower droops 1.3 to 1.6 kT/q per e-fold of current and Cgs is about 24 pF, so the
        burst droop exceeds its allotment at 85 C.
@@ -78,25 +78,25 @@ Unless a row names another run, the figures come from ``signoff run signoff/letd
      - moderate
      - VG preset from the temperature for the first 1 us; every bench prints the first decision
        reversal and its measurement refuses a window in which the loop still slews.
-     - static at every corner: first reversal FIRST_REVERSAL.
+     - static at every corner and mismatch sample: first reversal at 1.2 to 2.4 us, before the 14 us window; burst, dc_load and rejection: 1.2 to 1.8 us, before their windows from 4 us (burst, dc_load) and 6 us (rejection).
    * - R10
      - A decision that reaches vclamp while phi2 still drives the bottom plate moves up to two steps.
      - moderate
      - Copy latch in the comparator, transparent only while phi2 is low; clamp levels buffered for
        the phi2 lift.
-     - Pump bench alternating against held step 1.09 to 1.14 times (tt, slow_cold, fast_hot). static vout_pp limit-cycle ripple 5.6 to 9.8 mV.
+     - Pump bench alternating against held step 1.08 to 1.14 times at VIN 2.7 V (tt, slow_cold, fast_hot, ff at -20 C). static vout_pp limit-cycle ripple 5.6 to 9.8 mV.
    * - R11
      - Every VL consumer draws through MR, so an unplanned density ratio moves VOUT against VL.
      - moderate
      - Replica sink sized so that all VL consumers give MN's current density; bias tracks IB.
-     - static prints VOUT - VL: VOUT_MINUS_VL. Bias block bench: VL total within 2.1% of
+     - static prints VOUT - VL: -1.33 to +0.89 mV over the nine corner runs. Bias block bench: VL total within 2.1% of
        (IB + 100 uA)/9.
    * - R12
      - A 10 mA step sags VG through Cgs and the loop needs a few us to restore it, so an early
        reading overstates droop.
      - moderate
      - dc_load reads 5 to 7 us after the step, with the settled check.
-     - dc_load prints VG before the step and at the reading: VG_DC_LOAD.
+     - dc_load prints VG before the step and at the reading: 3.0090 and 3.0094 V at tt, 3.1115 and 3.1120 V at slow_cold, 2.8897 and 2.8813 V at fast_hot, so the reading (1.7048 V at slow_cold) is taken with the gate restored.
 
 Second review
 -------------

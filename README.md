@@ -42,11 +42,11 @@ Each block is one hand-written SPICE subcircuit under `cells/`, and `cells/letdo
 | clock_gen | thick-oxide clock input, non-overlapping phi1/phi2 with about 5 ns dead time, strobe about 60 ns into phi2 |
 | clamp | PMOS-diode divider of VG (13 nA), up and down level buffers at 2/3 and 1/3 of VG, level-shifted select |
 | pump | Cp of 0.8 pF MIM, top-plate PMOS switches with wells on VG and a capacitive level shifter, VL-to-VIN level shifters, sequenced bottom plate |
-| startup | VIN-biased 60 uA source into VG through a switch whose well and gate follow max(VIN, VG); releases on VL near 1.44 V or VG within 0.3 V of VIN |
+| startup | VIN-biased 60 uA source into VG through a switch whose well and gate follow max(VIN, VG); releases on VL near 1.66 V or VG within 0.3 V of VIN |
 
 ## Results
 
-Every figure below is from the transistor schematic with estimated wire loads (no layout is drawn yet), from `signoff run signoff/letdown_rail.toml` of 2026-12-21 on this design (its build/signoff/letdown_rail/spec/table.md). Rows marked (extracted core) will be judged on the extracted core once it is drawn.
+Every figure below is from the transistor schematic with estimated wire loads (no layout is drawn yet), from `signoff run signoff/letdown_rail.toml` as `.ci/run` ran it on a clean clone on 2026-12-21 (its build/signoff/letdown_rail/spec/table.md). Rows marked (extracted core) will be judged on the extracted core once it is drawn.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -71,7 +71,7 @@ The last row is the project's own (start-up from the lowest supply). Two binding
 
 ![VOUT and VG through the burst at the typical corner](doc/burst_tt.png)
 
-The plot is from `make burst` (the burst bench at tt, 3.6 V) of 2026-12-21. The loop toggles VG by about 2 mV steps from 1.2 us on, the burst starts at 6 us, and VG is pulled back by the loop within the burst.
+The plot is from `make burst` (the burst bench at tt, 3.6 V) of 2026-12-21. The gate preset is released at 1 us, and the loop then toggles VG in steps of about 2 mV. The burst starts at 6 us. VG sags about 10 mV through Cgs as it starts, the loop pumps it back up during the burst, and it ends a few mV high and returns in the microsecond of recovery.
 
 ## Running it
 
@@ -93,12 +93,12 @@ make test
 
 ## Run times in CI
 
-Each bench's run time per run, on 8 cores with eight runs at once, from the same sign-off run. The whole `signoff run` took about 20 minutes there, of which the spec check took 18 minutes.
+The same clean-clone CI run took 21.5 minutes on 8 cores, with eight simulations at once: 19 minutes of spec check and under 3 minutes for the planted divider fault, which reruns static_vout at every corner.
 
 | Bench | Runs | Seconds per run |
 |---|---|---|
-| static | 29, and 9 more for the planted divider fault | 65 to 121 |
-| burst | 7 | 55 to 67 |
-| dc_load | 3 | 47 to 58 |
-| startup | 9 | 337 to 442 |
-| rejection | 3 | 66 to 75 |
+| static | 29, and 9 more for the planted fault | 68 to 92 |
+| burst | 7 | 35 to 41 |
+| dc_load | 3 | 49 to 54 |
+| startup | 9 | 358 to 473 |
+| rejection | 3 | 59 to 65 |
