@@ -27,11 +27,16 @@ def emit(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def decision_threshold(waves):
+    """Half of VL, between the two levels of the up decision."""
+    return 0.5 * float(np.median(measure.column(waves, "v(xdut.vl)")))
+
+
 def loop_state(waves, start, stop):
     """Print the loop's first reversal and refuse a window in which it still slews."""
     time = measure.column(waves, "time")
     up = measure.column(waves, "v(xdut.up)")
-    threshold = 0.5 * float(np.median(measure.column(waves, "v(xdut.vl)")))
+    threshold = decision_threshold(waves)
     reversal = measure.first_reversal(time, up, threshold, after=1.2e-6)
     ok, share = measure.settled(time, up, threshold, start, stop)
     emit("up_share", share)
@@ -78,8 +83,7 @@ def dc_load(folder):
     vg = measure.column(waves, "v(xdut.vg)")
     before = measure.mean_whole_periods(time, vout, SETTLE_START, SETTLE_STOP)
     loaded = measure.mean_whole_periods(time, vout, LOAD_READ_START, LOAD_READ_STOP)
-    ok, share = measure.settled(time, measure.column(waves, "v(xdut.up)"),
-                                0.5 * float(np.median(measure.column(waves, "v(xdut.vl)"))),
+    ok, share = measure.settled(time, measure.column(waves, "v(xdut.up)"), decision_threshold(waves),
                                 LOAD_READ_START, LOAD_READ_STOP)
     if not ok:
         raise measure.WaveformError(f"loop still slewing under load: up decisions {share:.0%}")
