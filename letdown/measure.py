@@ -120,15 +120,15 @@ def droop(before, minimum):
 # LOOP STATE
 
 def decisions(time, up, threshold):
-    """Times at which the up decision changes, and its level after each change."""
+    """Times at which the up decision changes."""
     high = up > threshold
     edges = np.nonzero(high[1:] != high[:-1])[0]
-    return time[edges + 1], high[edges + 1]
+    return time[edges + 1]
 
 
 def first_reversal(time, up, threshold, after=0.0):
     """Time of the first change of decision after 'after', by which the loop has taken its first decisions."""
-    times, _ = decisions(time, up, threshold)
+    times = decisions(time, up, threshold)
     times = times[times > after]
     if len(times) == 0:
         return None

@@ -11,7 +11,8 @@ from letdown import ratings
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET = ROOT / "benches" / "common" / "save_nets.spice"
-TOP = "xdut vin 0 vout vref clk letdown_rail"
+# the benches' own instance of the rail, so that the nets are named as they simulate it
+BENCH_TOP = ROOT / "benches" / "common" / "rail.spice"
 
 
 def rail_nets(cells=ROOT / "cells"):
@@ -19,7 +20,7 @@ def rail_nets(cells=ROOT / "cells"):
     with tempfile.TemporaryDirectory() as folder:
         deck = Path(folder) / "nets.sp"
         includes = "".join(f".include {path.resolve()}\n" for path in sorted(Path(cells).glob("*.spice")))
-        deck.write_text(f"nets\n{includes}{TOP}\n.end\n")
+        deck.write_text(f"nets\n{includes}.include {BENCH_TOP}\n.end\n")
         devices = ratings.flatten(deck, follow_absolute=True)
     return sorted({net for device in devices for net in device.nets if net != "0"})
 

@@ -51,15 +51,18 @@ def static(folder):
     waves = measure.read_wrdata(folder / "static.dat")
     time = waves["time"]
     loop_state(waves, STATIC_START, STATIC_STOP)
+
+    def mean(value):
+        return measure.mean_whole_periods(time, value, STATIC_START, STATIC_STOP)
+
     vout = measure.column(waves, "v(vout)")
-    emit("vout", measure.mean_whole_periods(time, vout, STATIC_START, STATIC_STOP))
-    emit("vout_pp", measure.peak_to_peak(time, vout, STATIC_START, STATIC_STOP))
-    supply = -measure.column(waves, "i(vin)")
-    emit("iq_ua", 1e6 * (measure.mean_whole_periods(time, supply, STATIC_START, STATIC_STOP) - BACKGROUND_LOAD))
     vl = measure.column(waves, "v(xdut.vl)")
-    emit("vl", measure.mean_whole_periods(time, vl, STATIC_START, STATIC_STOP))
-    emit("vout_minus_vl_mv", 1e3 * measure.mean_whole_periods(time, vout - vl, STATIC_START, STATIC_STOP))
-    emit("vg", measure.mean_whole_periods(time, measure.column(waves, "v(xdut.vg)"), STATIC_START, STATIC_STOP))
+    emit("vout", mean(vout))
+    emit("vout_pp", measure.peak_to_peak(time, vout, STATIC_START, STATIC_STOP))
+    emit("iq_ua", 1e6 * (mean(-measure.column(waves, "i(vin)")) - BACKGROUND_LOAD))
+    emit("vl", mean(vl))
+    emit("vout_minus_vl_mv", 1e3 * mean(vout - vl))
+    emit("vg", mean(measure.column(waves, "v(xdut.vg)")))
 
 
 def burst(folder):

@@ -57,7 +57,7 @@ def _logical_lines(path, seen=None, follow_absolute=False):
             target = words[1].strip("'\"")
             # the kit's files are absolute paths and hold no design devices
             if follow_absolute or not Path(target).is_absolute():
-                result.extend(_logical_lines(path.parent / target, seen))
+                result.extend(_logical_lines(path.parent / target, seen, follow_absolute))
             continue
         result.append(line)
     return result
