@@ -110,9 +110,7 @@ def startup(folder):
     waves = measure.read_raw(folder / "startup.raw")
     time = measure.column(waves, "time")
     deck = folder / "run.sp" if (folder / "run.sp").is_file() else folder / "deck.sp"
-    (margin, name, pair), skipped = ratings.least_margin(ratings.flatten(deck), waves)
-    print(f"least margin at {name} ({pair}); not rated here: {', '.join(skipped) or 'none'}")
-    emit("margin_v", margin)
+    ratings.report(deck, waves)
     vout = measure.column(waves, "v(vout)")
     for net in ("v(xdut.vg)", "v(xdut.vl)"):
         emit(net[7:-1] + "_end", float(measure.column(waves, net)[-1]))

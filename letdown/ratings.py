@@ -1,6 +1,6 @@
 """Device voltage margins over a transient, for every terminal pair of every kit device."""
 
-import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -55,8 +55,8 @@ def _logical_lines(path, seen=None, follow_absolute=False):
         words = line.split()
         if words[0].lower() == ".include":
             target = words[1].strip("'\"")
-            # the kit's files are absolute paths and hold no design devices
-            if follow_absolute or not Path(target).is_absolute():
+            # the kit's model files hold no design devices
+            if follow_absolute or "libs.tech" not in Path(target).parts:
                 result.extend(_logical_lines(path.parent / target, seen, follow_absolute))
             continue
         result.append(line)
@@ -121,6 +121,28 @@ def flatten(path, follow_absolute=False):
     return devices
 
 
+# SIMULATOR RESOLUTION
+# ngspice defaults, taken where the deck sets no option
+DEFAULT_RELTOL, DEFAULT_VNTOL = 1e-3, 1e-6
+
+
+def tolerances(path):
+    """(reltol, vntol) from the .option lines of a deck and its relative includes."""
+    found = {"reltol": DEFAULT_RELTOL, "vntol": DEFAULT_VNTOL}
+    for line in _logical_lines(path):
+        words = line.replace(",", " ").split()
+        if words[0].lower() not in (".option", ".options", ".opt"):
+            continue
+        for word in words[1:]:
+            key, _, value = word.partition("=")
+            if key.lower() in found and value:
+                try:
+                    found[key.lower()] = float(value)
+                except ValueError:
+                    raise WaveformError(f"{path}: unparsed option {word}") from None
+    return found["reltol"], found["vntol"]
+
+
 # MARGINS
 
 def _voltage(waves, net):
@@ -132,42 +154,87 @@ def _voltage(waves, net):
     raise WaveformError(f"no voltage saved for net {net}")
 
 
-def device_margin(device, waves):
-    """Least margin of one device over the run, with the terminal pair that sets it."""
+def device_margin(device, waves, reltol=0.0, vntol=0.0):
+    """Least margin of one device over the run, with the terminal pair that sets it.
+
+    Each terminal voltage is known to reltol times its magnitude plus vntol, and a pair's margin
+    is widened by the resolution of its two terminals and nothing more.
+    """
     v = [_voltage(waves, net) for net in device.nets]
+    slack = [reltol * np.abs(x) + vntol for x in v]
     checks = []
     if device.model in MOS_RATINGS:
         vds_max, vg_max, forward, reverse = MOS_RATINGS[device.model]
         drain, gate, source, bulk = v
+        s_drain, s_gate, s_source, s_bulk = slack
         sign = 1.0 if device.model.startswith("n") else -1.0
-        checks.append(("ds", vds_max - np.abs(drain - source)))
-        for other, label in ((drain, "gd"), (source, "gs"), (bulk, "gb")):
-            checks.append((label, vg_max - np.abs(gate - other)))
-        for side, label in ((source, "bs"), (drain, "bd")):
+        checks.append(("ds", vds_max - np.abs(drain - source) + s_drain + s_source))
+        for other, s_other, label in ((drain, s_drain, "gd"), (source, s_source, "gs"), (bulk, s_bulk, "gb")):
+            checks.append((label, vg_max - np.abs(gate - other) + s_gate + s_other))
+        for side, s_side, label in ((source, s_source, "bs"), (drain, s_drain, "bd")):
             junction = sign * (bulk - side)
-            checks.append((label + " forward", forward - junction))
-            checks.append((label + " reverse", reverse + junction))
+            checks.append((label + " forward", forward - junction + s_bulk + s_side))
+            checks.append((label + " reverse", reverse + junction + s_bulk + s_side))
     elif device.model.startswith("cap_mim"):
-        checks.append(("plates", MIM_RATING - np.abs(v[0] - v[1])))
+        checks.append(("plates", MIM_RATING - np.abs(v[0] - v[1]) + slack[0] + slack[1]))
     else:
         return None
     worst = min(checks, key=lambda item: np.min(item[1]))
     return float(np.min(worst[1])), worst[0]
 
 
-def least_margin(devices, waves):
-    """(margin, device name, pair) of the device nearest its rating, and the skipped models."""
-    best = None
+def margins(devices, waves, reltol=0.0, vntol=0.0):
+    """[(margin, device name, pair)] of every rated device, least first, and the skipped models."""
+    rows = []
     skipped = set()
     for device in devices:
-        result = device_margin(device, waves)
+        result = device_margin(device, waves, reltol, vntol)
         if result is None:
             if not device.model.startswith(UNRATED):
                 raise WaveformError(f"{device.name}: no rating known for {device.model}")
             skipped.add(device.model)
             continue
-        if best is None or result[0] < best[0]:
-            best = (result[0], device.name, result[1])
-    if best is None:
+        rows.append((result[0], device.name, result[1]))
+    if not rows:
         raise WaveformError("no rated device in the netlist")
-    return best, sorted(skipped)
+    rows.sort()
+    return rows, sorted(skipped)
+
+
+def least_margin(devices, waves, reltol=0.0, vntol=0.0):
+    """(margin, device name, pair) of the device nearest its rating, and the skipped models."""
+    rows, skipped = margins(devices, waves, reltol, vntol)
+    return rows[0], skipped
+
+
+def report(deck, waves, worst=5):
+    """Print margin_v, the counts below zero and the worst devices of one run."""
+    reltol, vntol = tolerances(deck)
+    rows, skipped = margins(flatten(deck), waves, reltol, vntol)
+    values = np.array([row[0] for row in rows])
+    print(f"margins read to reltol {reltol:g} and vntol {vntol:g}; not rated here: {', '.join(skipped) or 'none'}")
+    for margin, name, pair in rows[:worst]:
+        print(f"  {name} ({pair}): {margin:.4g} V")
+    print(f"margin_v = {values[0]:.6g}")
+    print(f"devices_rated = {len(values)}")
+    print(f"devices_below_zero = {int(np.sum(values < 0))}")
+    print(f"devices_below_10mv = {int(np.sum(values < -0.01))}")
+    print(f"devices_below_100mv = {int(np.sum(values < -0.1))}")
+    return float(values[0])
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: python3 -m letdown.ratings DECK RAW", file=sys.stderr)
+        return 2
+    from letdown.measure import read_raw
+    try:
+        report(Path(argv[1]), read_raw(argv[2]))
+    except WaveformError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -66,3 +66,69 @@ def test_unknown_subcircuit_fails(tmp_path):
 def test_committed_save_list_matches_the_cells():
     from letdown import nets
     assert nets.TARGET.read_text() == nets.save_lines(nets.rail_nets())
+
+
+def pmos_case(tmp_path):
+    deck = tmp_path / "pmos.sp"
+    deck.write_text("pmos case\n.options reltol=1e-3 vntol=1e-6\n"
+                    "xp d g s w sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1\n.end\n")
+    return deck
+
+
+def test_pmos_drain_above_its_well_is_forward_and_below_is_not(tmp_path):
+    devices = ratings.flatten(pmos_case(tmp_path))
+    above = {"d": np.array([3.3]), "g": np.array([3.0]), "s": np.array([3.0]), "w": np.array([3.0])}
+    (margin, _, pair), _ = ratings.least_margin(devices, above)
+    assert pair == "bd forward" and margin == pytest.approx(-0.3)
+    # source on its well: zero margin, and the reverse-biased drain is not the worst
+    below = dict(above, d=np.array([2.7]))
+    (margin, _, pair), _ = ratings.least_margin(devices, below)
+    assert margin == pytest.approx(0.0) and pair != "bd forward"
+
+
+def test_nmos_source_below_its_bulk_is_forward_and_above_is_not():
+    devices = [d for d in ratings.flatten(CASE) if d.name == "xdut.xh"]
+    source_low = {"d": np.array([1.0]), "g": np.array([1.0]), "xdut.out": np.array([-0.2])}
+    (margin, _, pair), _ = ratings.least_margin(devices, source_low)
+    assert pair == "bs forward" and margin == pytest.approx(-0.2)
+    source_high = dict(source_low, **{"xdut.out": np.array([0.2])})
+    (margin, _, _), _ = ratings.least_margin(devices, source_high)
+    assert margin > 0
+
+
+def test_resolution_allows_the_tolerance_of_both_terminals_and_no_more(tmp_path):
+    deck = pmos_case(tmp_path)
+    assert ratings.tolerances(deck) == (1e-3, 1e-6)
+    devices = ratings.flatten(deck)
+    # drain 3 mV into its 3 V well: the two terminals resolve to 3.001 and 3.004 mV
+    waves = {"d": np.array([3.003]), "g": np.array([3.0]), "s": np.array([3.0]), "w": np.array([3.0])}
+    (margin, _, _), _ = ratings.least_margin(devices, waves, 1e-3, 1e-6)
+    assert margin == pytest.approx(-0.003 + 0.003001 + 0.003004, abs=1e-9)
+    waves["d"] = np.array([3.007])
+    (margin, _, _), _ = ratings.least_margin(devices, waves, 1e-3, 1e-6)
+    assert margin < 0
+
+
+def test_default_tolerances_and_a_garbled_option(tmp_path):
+    deck = tmp_path / "plain.sp"
+    deck.write_text("plain\nxn a b c c sky130_fd_pr__nfet_01v8 w=1 l=1\n.end\n")
+    assert ratings.tolerances(deck) == (1e-3, 1e-6)
+    deck.write_text("plain\n.option reltol=abc\n.end\n")
+    with pytest.raises(WaveformError, match="unparsed option"):
+        ratings.tolerances(deck)
+
+
+def test_report_counts_and_orders_the_worst(tmp_path, capsys):
+    deck = tmp_path / "three.sp"
+    deck.write_text("three\n.option reltol=3e-4\n"
+                    "xa a 0 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1\n"
+                    "xb b 0 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1\n"
+                    "xc c 0 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1\n.end\n")
+    waves = {"a": np.array([-0.05]), "b": np.array([-0.2]), "c": np.array([1.0])}
+    margin = ratings.report(deck, waves)
+    out = capsys.readouterr().out
+    assert margin == pytest.approx(-0.2, abs=1e-3)
+    assert "devices_below_zero = 2" in out
+    assert "devices_below_10mv = 2" in out
+    assert "devices_below_100mv = 1" in out
+    assert out.index("xb (bd forward)") < out.index("xa (bd forward)")
