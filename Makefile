@@ -5,7 +5,10 @@ BLOCK_CORNERS := tt slow_cold fast_hot
 CROSSINGS := fast_cold fast_hot_low slow_hot
 BLOCK_BENCHES := follower_core comparator clock_gen pump startup bias
 
-.PHONY: burst test pytest signoff blocks budget crossings clean
+MISMATCH_SAMPLES := 30
+MISMATCH_BENCHES := comparator_offset replica_offset
+
+.PHONY: burst test pytest signoff blocks mismatch budget crossings clean
 
 # MAIN JOB
 # the burst bench at typical, with a plot of VOUT through the burst
@@ -36,7 +39,17 @@ blocks:
 	  VDD=2.7 benches/blocks/run benches/blocks/pump.sp $$corner build/blocks/pump/$${corner}_vdd2v7 || exit 1; \
 	done
 
-budget: blocks
+# MISMATCH
+# fixed seeds 1 to 30 at typical, two runs at once
+mismatch:
+	@for bench in $(MISMATCH_BENCHES); do \
+	  seq 1 $(MISMATCH_SAMPLES) | xargs -P 2 -I{} sh -c \
+	    "SEED={} benches/blocks/run benches/blocks/$$bench.sp tt build/blocks/$$bench/tt_seed{} > /dev/null" || exit 1; \
+	done
+	$(PYTHON) -m letdown.mismatch build/blocks/comparator_offset offset_mv
+	$(PYTHON) -m letdown.mismatch build/blocks/replica_offset replica_offset_mv
+
+budget: blocks mismatch
 	$(PYTHON) -m letdown.budget
 
 crossings:

@@ -1,12 +1,16 @@
 """Error budget of letdown-rail: control accuracy against load droop, per corner.
 
 Figures come from the block benches' logs under build/blocks (run them with make blocks first).
+The comparator and replica mismatch terms come from the fixed-seed samples of make mismatch where
+they were run, and from the kit's mismatch coefficients otherwise; the report says which.
 """
 
 import math
 import re
 import sys
 from pathlib import Path
+
+from letdown import mismatch
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 ROOT = Path(__file__).resolve().parent.parent
@@ -84,6 +88,37 @@ def replica_3sigma(gain):
     return 3 * gain * math.hypot(sigma_main, sigma_replica)
 
 
+def simulated_sigma(bench, name):
+    """(sigma, sample count) of one figure over the mismatch samples at typical, or None if not run."""
+    folder = BLOCKS / bench
+    if not any(folder.glob("*_seed*/run.log")):
+        return None
+    try:
+        values = mismatch.samples(folder, name)
+        return mismatch.statistics(values)[1], len(values)
+    except mismatch.MismatchError as error:
+        raise BudgetError(str(error)) from None
+
+
+def mismatch_terms(gain):
+    """The comparator and replica 3 sigma terms at VOUT, each with where it came from."""
+    terms = {}
+    comparator = simulated_sigma("comparator_offset", "offset_mv")
+    if comparator:
+        sigma, count = comparator
+        terms["comparator offset x1.5"] = (
+            COMPARATOR_FACTOR * 3e-3 * sigma * SEGMENTS / TAP, f"simulated, {count} samples at tt")
+    else:
+        terms["comparator offset x1.5"] = (comparator_3sigma(), "kit coefficients")
+    replica = simulated_sigma("replica_offset", "replica_offset_mv")
+    if replica:
+        sigma, count = replica
+        terms["replica against main (mismatch)"] = (3e-3 * sigma, f"simulated, {count} samples at tt")
+    else:
+        terms["replica against main (mismatch)"] = (replica_3sigma(gain), "kit coefficients")
+    return terms
+
+
 def corner_budget(corner):
     follower = block_figures("follower_core", corner)
     comparator = block_figures("comparator", corner)
@@ -98,18 +133,18 @@ def corner_budget(corner):
         "replica against main (density)": 1e-3 * abs(need(follower, "vout_minus_vl_mv", where)),
         "limit cycle and pump step": gain * step,
     }
-    random = {
-        "divider ratio": divider_3sigma(vout),
-        "comparator offset x1.5": comparator_3sigma(),
-        "replica against main (mismatch)": replica_3sigma(gain),
-    }
+    sources = {"divider ratio": "kit coefficients"}
+    random = {"divider ratio": divider_3sigma(vout)}
+    for name, (value, source) in mismatch_terms(gain).items():
+        random[name] = value
+        sources[name] = source
     control = sum(systematic.values()) + math.sqrt(sum(v * v for v in random.values()))
     droop = 1e-3 * need(follower, "burst_droop_mv", where)
     rise = 1e-3 * need(follower, "burst_rise_mv", where)
     cgd_path = 10 ** (need(follower, "vg_from_vin_db", where) / 20) * gain * LOOP_TERM
     gds_path = 10 ** (-need(follower, "rejection_gds_db", where) / 20)
     return {
-        "corner": corner, "nominal": vout, "systematic": systematic, "random": random,
+        "corner": corner, "nominal": vout, "systematic": systematic, "random": random, "sources": sources,
         "control": control, "droop": droop, "rise": rise,
         "worst_low": vout - control - droop, "worst_high": vout + control + rise,
         "cgd_path_db": -20 * math.log10(cgd_path), "gds_path_db": -20 * math.log10(gds_path),
@@ -122,7 +157,7 @@ def report(budgets):
     for b in budgets:
         lines.append(f"{b['corner']}: nominal {b['nominal']:.4f} V")
         for name, value in list(b["systematic"].items()) + list(b["random"].items()):
-            kind = "3 sigma" if name in b["random"] else "systematic"
+            kind = f"3 sigma, {b['sources'][name]}" if name in b["random"] else "systematic"
             lines.append(f"  {name:34s} {1e3 * value:7.2f} mV  {kind}")
         lines.append(f"  {'control accuracy':34s} {1e3 * b['control']:7.2f} mV")
         lines.append(f"  {'burst droop (held gate)':34s} {1e3 * b['droop']:7.2f} mV")

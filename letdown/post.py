@@ -21,6 +21,8 @@ BURST_STOP = 9e-6
 LOAD_READ_START, LOAD_READ_STOP = 11e-6, 13e-6
 RIPPLE_FREQUENCY, RIPPLE_PERIODS = 1e6, 10
 RIPPLE_START = 6e-6
+EVENT_STOP = 18e-6
+STARTUP_RAMP_END, SLOW_RAMP_END = 10e-6, 100e-6
 
 
 def emit(name, value):
@@ -106,11 +108,36 @@ def rejection(folder):
                                               RIPPLE_FREQUENCY, RIPPLE_START, RIPPLE_PERIODS))
 
 
-def startup(folder):
-    waves = measure.read_raw(folder / "startup.raw")
+def bench_deck(folder):
+    return folder / "run.sp" if (folder / "run.sp").is_file() else folder / "deck.sp"
+
+
+def event(folder, name):
+    """VOUT's extremes and the device margins from a settled loop through one supply or load event."""
+    waves = measure.read_raw(folder / f"{name}.raw")
     time = measure.column(waves, "time")
-    deck = folder / "run.sp" if (folder / "run.sp").is_file() else folder / "deck.sp"
-    ratings.report(deck, waves)
+    loop_state(waves, SETTLE_START, SETTLE_STOP)
+    # the preset and its release are the bench's own, so margins are read from the settled loop on
+    ratings.report(bench_deck(folder), waves, within="xdut.", start=SETTLE_START)
+    vout = measure.column(waves, "v(vout)")
+    emit("vout_pre", measure.mean_whole_periods(time, vout, SETTLE_START, SETTLE_STOP))
+    low, high = measure.window_min_max(time, vout, SETTLE_STOP, EVENT_STOP)
+    emit("vout_min", low)
+    emit("vout_max", high)
+
+
+def vin_step(folder):
+    event(folder, "vin_step")
+
+
+def load_step(folder):
+    event(folder, "load_step")
+
+
+def startup(folder, name="startup", ramp_end=STARTUP_RAMP_END):
+    waves = measure.read_raw(folder / f"{name}.raw")
+    time = measure.column(waves, "time")
+    ratings.report(bench_deck(folder), waves, within="xdut.")
     vout = measure.column(waves, "v(vout)")
     for net in ("v(xdut.vg)", "v(xdut.vl)"):
         emit(net[7:-1] + "_end", float(measure.column(waves, net)[-1]))
@@ -120,10 +147,17 @@ def startup(folder):
         print(f"VOUT ends outside its window at {vout[-1]:.3f} V")
         return
     last = np.nonzero(outside)[0]
-    emit("t_settle_us", 1e6 * (time[last[-1] + 1] if len(last) else time[0]))
+    settle = time[last[-1] + 1] if len(last) else time[0]
+    emit("t_settle_us", 1e6 * settle)
+    emit("t_after_ramp_us", 1e6 * (settle - ramp_end))
 
 
-BENCHES = {"static": static, "burst": burst, "dc_load": dc_load, "rejection": rejection, "startup": startup}
+def startup_ramp(folder):
+    startup(folder, "startup_ramp", SLOW_RAMP_END)
+
+
+BENCHES = {"static": static, "burst": burst, "dc_load": dc_load, "rejection": rejection, "startup": startup,
+           "vin_step": vin_step, "load_step": load_step, "startup_ramp": startup_ramp}
 
 
 def main(argv):

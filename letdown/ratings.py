@@ -207,12 +207,23 @@ def least_margin(devices, waves, reltol=0.0, vntol=0.0):
     return rows[0], skipped
 
 
-def report(deck, waves, worst=5):
-    """Print margin_v, the counts below zero and the worst devices of one run."""
+def report(deck, waves, worst=5, within="", start=None):
+    """Print margin_v, the counts below zero and the worst devices of one run.
+
+    Only devices whose names start with 'within' are rated, so a bench's own devices can be left out,
+    and only samples from 'start' on, so a bench's own preset can be.
+    """
     reltol, vntol = tolerances(deck)
-    rows, skipped = margins(flatten(deck), waves, reltol, vntol)
+    if start is not None:
+        if "time" not in waves or waves["time"][-1] <= start:
+            raise WaveformError(f"no samples after {start:g} s to rate")
+        keep = waves["time"] >= start
+        waves = {name: value[keep] for name, value in waves.items()}
+    devices = [device for device in flatten(deck) if device.name.startswith(within)]
+    rows, skipped = margins(devices, waves, reltol, vntol)
     values = np.array([row[0] for row in rows])
-    print(f"margins read to reltol {reltol:g} and vntol {vntol:g}; not rated here: {', '.join(skipped) or 'none'}")
+    since = "" if start is None else f" from {start * 1e6:g} us"
+    print(f"margins read{since} to reltol {reltol:g} and vntol {vntol:g}; not rated here: {', '.join(skipped) or 'none'}")
     for margin, name, pair in rows[:worst]:
         print(f"  {name} ({pair}): {margin:.4g} V")
     print(f"margin_v = {values[0]:.6g}")

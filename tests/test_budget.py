@@ -78,3 +78,34 @@ def test_missing_figure_fails(tmp_path, monkeypatch):
     log.write_text("step_up_mv = 1.5\n")
     with pytest.raises(budget.BudgetError, match="step_down_mv"):
         budget.corner_budget("tt")
+
+
+def write_samples(root, bench, name, values):
+    for seed, value in enumerate(values, start=1):
+        folder = root / bench / f"tt_seed{seed}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"{name} = {value}\n")
+
+
+def test_mismatch_terms_come_from_samples_where_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(budget, "BLOCKS", tmp_path)
+    write_logs(tmp_path, "tt", droop_mv=90.0)
+    formula = budget.corner_budget("tt")
+    assert formula["sources"]["comparator offset x1.5"] == "kit coefficients"
+    # sigma of 2 mV at the comparator pins, 0.1 mV of replica offset
+    write_samples(tmp_path, "comparator_offset", "offset_mv", [2.0, -2.0, 2.0, -2.0])
+    write_samples(tmp_path, "replica_offset", "replica_offset_mv", [0.1, -0.1, 0.1, -0.1])
+    simulated = budget.corner_budget("tt")
+    sigma = (16 / 3) ** 0.5
+    assert simulated["random"]["comparator offset x1.5"] == pytest.approx(1.5 * 3e-3 * sigma * 38 / 25)
+    assert simulated["random"]["replica against main (mismatch)"] == pytest.approx(3e-3 * sigma / 20)
+    assert simulated["sources"]["replica against main (mismatch)"] == "simulated, 4 samples at tt"
+    assert "simulated, 4 samples at tt" in budget.report([simulated])
+
+
+def test_garbled_sample_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(budget, "BLOCKS", tmp_path)
+    write_logs(tmp_path, "tt", droop_mv=90.0)
+    write_samples(tmp_path, "comparator_offset", "offset_mv", ["nan-ish", 1.0])
+    with pytest.raises(budget.BudgetError):
+        budget.corner_budget("tt")
