@@ -8,7 +8,7 @@ BLOCK_BENCHES := follower_core comparator clock_gen pump startup bias
 MISMATCH_SAMPLES := 30
 MISMATCH_BENCHES := comparator_offset replica_offset
 
-.PHONY: burst test pytest signoff blocks mismatch budget crossings clean
+.PHONY: burst test pytest signoff blocks mismatch budget crossings block-crossings clean
 
 # MAIN JOB
 # the burst bench at typical, with a plot of VOUT through the burst
@@ -52,7 +52,21 @@ mismatch:
 budget: blocks mismatch
 	$(PYTHON) -m letdown.budget
 
+# CROSSINGS
+# outside CI: the whole circuit at the corner crossings, then the block benches there
+CROSSINGS_CONFIG := benches/crossings/crossings.toml
+CROSSING_CORNERS := fast_cold,slow_hot,slow_passive_low,fast_passive_high
+STEADY_BENCHES := static burst dc_load rejection vin_step load_step brownout
+
 crossings:
+	signoff sim $(CROSSINGS_CONFIG) $(STEADY_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
+	  --at vdd=2.7,4.5 --out build/crossings/steady
+	signoff sim $(CROSSINGS_CONFIG) startup --corner $(CROSSING_CORNERS) --at vdd=2.7,3.6 \
+	  --out build/crossings/startup
+	signoff sim $(CROSSINGS_CONFIG) startup_1ms --corner tt,slow_cold,fast_hot,$(CROSSING_CORNERS) \
+	  --at vdd=3.6 --out build/crossings/ramp
+
+block-crossings:
 	@for bench in $(BLOCK_BENCHES); do for corner in $(CROSSINGS); do \
 	  echo "== $$bench $$corner"; benches/blocks/run benches/blocks/$$bench.sp $$corner || echo "FAILED $$bench $$corner"; \
 	done; done

@@ -22,7 +22,8 @@ LOAD_READ_START, LOAD_READ_STOP = 11e-6, 13e-6
 RIPPLE_FREQUENCY, RIPPLE_PERIODS = 1e6, 10
 RIPPLE_START = 6e-6
 EVENT_STOP = 18e-6
-STARTUP_RAMP_END, SLOW_RAMP_END = 10e-6, 100e-6
+STARTUP_RAMP_END, SLOW_RAMP_END, MILLISECOND_RAMP_END = 10e-6, 100e-6, 1e-3
+BROWNOUT_RETURN = 28e-6
 
 
 def emit(name, value):
@@ -134,30 +135,55 @@ def load_step(folder):
     event(folder, "load_step")
 
 
-def startup(folder, name="startup", ramp_end=STARTUP_RAMP_END):
+def settle_time(time, vout):
+    """First time after which VOUT stays in its window, or None where it ends outside."""
+    outside = (vout < WINDOW_LOW) | (vout > WINDOW_HIGH)
+    if outside[-1]:
+        print(f"VOUT ends outside its window at {vout[-1]:.3f} V")
+        return None
+    last = np.nonzero(outside)[0]
+    return time[last[-1] + 1] if len(last) else time[0]
+
+
+def startup(folder, name="startup", ramp_end=STARTUP_RAMP_END, rate=True):
     waves = measure.read_raw(folder / f"{name}.raw")
     time = measure.column(waves, "time")
-    ratings.report(bench_deck(folder), waves, within="xdut.")
+    if rate:
+        ratings.report(bench_deck(folder), waves, within="xdut.")
     vout = measure.column(waves, "v(vout)")
     for net in ("v(xdut.vg)", "v(xdut.vl)"):
         emit(net[7:-1] + "_end", float(measure.column(waves, net)[-1]))
-    outside = (vout < WINDOW_LOW) | (vout > WINDOW_HIGH)
-    if outside[-1]:
-        # no settling time is printed, so the start-up row reads as not measured
-        print(f"VOUT ends outside its window at {vout[-1]:.3f} V")
-        return
-    last = np.nonzero(outside)[0]
-    settle = time[last[-1] + 1] if len(last) else time[0]
-    emit("t_settle_us", 1e6 * settle)
-    emit("t_after_ramp_us", 1e6 * (settle - ramp_end))
+    settle = settle_time(time, vout)
+    # with no settling time printed, the start-up row reads as not measured
+    if settle is not None:
+        emit("t_settle_us", 1e6 * settle)
+        emit("t_after_ramp_us", 1e6 * (settle - ramp_end))
 
 
 def startup_ramp(folder):
     startup(folder, "startup_ramp", SLOW_RAMP_END)
 
 
+def startup_1ms(folder):
+    # only the rail's main nets are saved over a millisecond, so no margin is read here
+    startup(folder, "startup_1ms", MILLISECOND_RAMP_END, rate=False)
+
+
+def brownout(folder):
+    waves = measure.read_raw(folder / "brownout.raw")
+    time = measure.column(waves, "time")
+    loop_state(waves, SETTLE_START, SETTLE_STOP)
+    vout = measure.column(waves, "v(vout)")
+    emit("vout_pre", measure.mean_whole_periods(time, vout, SETTLE_START, SETTLE_STOP))
+    emit("vout_low", measure.window_min_max(time, vout, SETTLE_STOP, BROWNOUT_RETURN)[0])
+    after = time >= BROWNOUT_RETURN
+    settle = settle_time(time[after], vout[after])
+    if settle is not None:
+        emit("t_recover_us", 1e6 * (settle - BROWNOUT_RETURN))
+
+
 BENCHES = {"static": static, "burst": burst, "dc_load": dc_load, "rejection": rejection, "startup": startup,
-           "vin_step": vin_step, "load_step": load_step, "startup_ramp": startup_ramp}
+           "vin_step": vin_step, "load_step": load_step, "startup_ramp": startup_ramp, "startup_1ms": startup_1ms, "brownout": brownout}
 
 
 def main(argv):
