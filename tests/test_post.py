@@ -70,14 +70,14 @@ def loop_waves(stop, step=1e-9):
 
 def test_brownout_recovery_known_answer(tmp_path, monkeypatch, capsys):
     time, up = loop_waves(110e-6, 5e-9)
-    # out of the window from 7 us until 40 us, that is 12 us after VIN's return at 28 us
+    # out of the window from 7 us until 40 us, that is 13 us after VIN starts back at 27 us
     vout = np.where((time > 7e-6) & (time < 40e-6), 1.2, 1.82)
     write_raw(tmp_path / "brownout.raw", {"time": time, "v(vout)": vout, "v(xdut.up)": up,
                                           "v(xdut.vl)": np.full_like(time, 1.8)})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "brownout"]) == 0
     result = figures("\n".join(line for line in capsys.readouterr().out.splitlines() if " = " in line))
-    assert result["t_recover_us"] == pytest.approx(12.0, abs=0.01)
+    assert result["t_recover_us"] == pytest.approx(13.0, abs=0.01)
     assert result["vout_low"] == pytest.approx(1.2)
 
 
