@@ -22,11 +22,17 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# every configuration in signoff/
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: extract
 	mkdir -p build
-	signoff run $(CONFIG) | tee build/signoff.log; \
-	status=$${PIPESTATUS[0]}; \
-	tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' && exit $$status; exit 1
+	@status=0; for config in $(CONFIGS); do \
+	  log=build/signoff_$$(basename $$config .toml).log; \
+	  signoff run $$config | tee $$log; \
+	  [ $${PIPESTATUS[0]} = 0 ] || status=1; \
+	  tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; exit $$status
 
 # BLOCK BENCHES
 # the pump and clamp are judged at VIN 2.7 V, where VG sits above VIN
@@ -70,6 +76,19 @@ block-crossings:
 	@for bench in $(BLOCK_BENCHES); do for corner in $(CROSSINGS); do \
 	  echo "== $$bench $$corner"; benches/blocks/run benches/blocks/$$bench.sp $$corner || echo "FAILED $$bench $$corner"; \
 	done; done
+
+# LAYOUT
+# the follower core's GDS, its extraction and the merged netlist that the rows simulate
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout extract
+
+layout:
+	$(LAYOUT_PYTHON) layout/follower_core.py build/gds/follower_core.gds
+
+extract: layout
+	signoff extract -D merged= signoff/follower_core.toml follower_core
+	$(PYTHON) layout/merge_extraction.py build/extracted/follower_core.spice build/extracted/follower_core_merged.spice
 
 clean:
 	rm -rf build
