@@ -22,7 +22,6 @@ LOAD_READ_START, LOAD_READ_STOP = 11e-6, 13e-6
 RIPPLE_FREQUENCY, RIPPLE_PERIODS = 1e6, 10
 RIPPLE_START = 6e-6
 EVENT_STOP = 18e-6
-STARTUP_RAMP_END, SLOW_RAMP_END, MILLISECOND_RAMP_END = 10e-6, 100e-6, 1e-3
 # VIN starts back from 1.5 V at 27 us
 BROWNOUT_RETURN = 27e-6
 
@@ -146,7 +145,7 @@ def settle_time(time, vout):
     return time[last[-1] + 1] if len(last) else time[0]
 
 
-def startup(folder, name="startup", ramp_end=STARTUP_RAMP_END, rate=True):
+def startup(folder, name="startup", rate=True):
     waves = measure.read_raw(folder / f"{name}.raw")
     time = measure.column(waves, "time")
     if rate:
@@ -158,16 +157,15 @@ def startup(folder, name="startup", ramp_end=STARTUP_RAMP_END, rate=True):
     # with no settling time printed, the start-up row reads as not measured
     if settle is not None:
         emit("t_settle_us", 1e6 * settle)
-        emit("t_after_ramp_us", 1e6 * (settle - ramp_end))
 
 
 def startup_ramp(folder):
-    startup(folder, "startup_ramp", SLOW_RAMP_END)
+    startup(folder, "startup_ramp")
 
 
 def startup_1ms(folder):
     # only the rail's main nets are saved over a millisecond, so no margin is read here
-    startup(folder, "startup_1ms", MILLISECOND_RAMP_END, rate=False)
+    startup(folder, "startup_1ms", rate=False)
 
 
 def brownout(folder):
