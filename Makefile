@@ -3,7 +3,7 @@ CONFIG := signoff/letdown_rail.toml
 PYTHON ?= python3
 BLOCK_CORNERS := tt slow_cold fast_hot
 CROSSINGS := fast_cold fast_hot_low slow_hot
-BLOCK_BENCHES := follower_core comparator clock_gen pump startup bias
+BLOCK_BENCHES := follower_core comparator clock_gen pump startup startup_ramp bias
 
 MISMATCH_SAMPLES := 30
 MISMATCH_BENCHES := comparator_offset replica_offset
@@ -44,6 +44,8 @@ blocks:
 	  echo "== pump $$corner at 2.7 V"; \
 	  VDD=2.7 benches/blocks/run benches/blocks/pump.sp $$corner build/blocks/pump/$${corner}_vdd2v7 || exit 1; \
 	done
+	@echo "== pump start-up slow_cold at 4.5 V"
+	@VDD=4.5 benches/blocks/run benches/blocks/pump_startup.sp slow_cold build/blocks/pump_startup/slow_cold_vdd4v5
 
 # MISMATCH
 # fixed seeds 1 to 30 at typical, two runs at once

@@ -1,42 +1,49 @@
 .subckt clock_gen vl vss clk clk_cmp phi1 phi1b phi2 phi2b
 
 * CLOCK INPUT
-* Thick oxide because the pin reaches 1.98 V. Minimum thick L, with the PMOS doubled
-* because its threshold is close to a 1.1 V VL at slow_cold.
-XIP clock_inv clk vl vl sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=3.2 ps=3.2
-XIN clock_inv clk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.2 ps=2.2
+* The pin reaches 1.98 V, above the thin-oxide rating, and its 1 ns edges kick the drains of
+* any MOS input past their rails, all the more while VL is still low. A poly divider passes
+* 0.9 of the pin to a thin inverter instead, so the pin meets only resistors.
+XRCT clk clock_in vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRCB clock_in vss vss sky130_fd_pr__res_high_po w=0.35 l=450
+XIP clock_inv clock_in vl vl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.04 ps=2.04
+XIN clock_inv clock_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.62 ps=1.62
 XBP clock_buf clock_inv vl vl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.04 ps=2.04
 XBN clock_buf clock_inv vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.62 ps=1.62
 
 * PHASE 1 GATE
-* minimum logic, series NMOS doubled
+* Minimum logic, series NMOS doubled. The stack node is held at VL by XS1K whenever the
+* lower NMOS is off, so a falling input cannot kick it below vss.
 XS1PA set1 clock_buf vl vl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.62 ps=1.62
 XS1PB set1 clear2 vl vl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.62 ps=1.62
 XS1NA set1 clock_buf stack1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.04 ps=2.04
 XS1NB stack1 clear2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.04 ps=2.04
+XS1K stack1 clear2 vl vl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.62 ps=1.62
 
 * PHASE 2 GATE
 XS2PA set2 clock_inv vl vl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.62 ps=1.62
 XS2PB set2 clear1 vl vl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.62 ps=1.62
 XS2NA set2 clock_inv stack2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.04 ps=2.04
 XS2NB stack2 clear1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.04 ps=2.04
+XS2K stack2 clear1 vl vl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.62 ps=1.62
 
 * PHASE 1 DRIVERS
-* 150 fF loads, last stage sized for edges under 1 ns at tt
-XD1P drive1 set1 vl vl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.04 ps=2.04
-XD1N drive1 set1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.62 ps=1.62
-XE1P drive1n drive1 vl vl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.04 ps=2.04
-XE1N drive1n drive1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.62 ps=1.62
+* 150 fF loads, last stage sized for edges under 1 ns at tt; the predrivers are wide
+* enough to hold their nodes against the Miller kick of the output pair
+XD1P drive1 set1 vl vl sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=2.46 ps=2.46
+XD1N drive1 set1 vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.83 ps=1.83
+XE1P drive1n drive1 vl vl sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=2.46 ps=2.46
+XE1N drive1n drive1 vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.83 ps=1.83
 XO1P phi1 drive1n vl vl sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=3.2 ps=3.2
 XO1N phi1 drive1n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.2 ps=2.2
 XO1BP phi1b drive1 vl vl sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=3.2 ps=3.2
 XO1BN phi1b drive1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.2 ps=2.2
 
 * PHASE 2 DRIVERS
-XD2P drive2 set2 vl vl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.04 ps=2.04
-XD2N drive2 set2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.62 ps=1.62
-XE2P drive2n drive2 vl vl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.04 ps=2.04
-XE2N drive2n drive2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.62 ps=1.62
+XD2P drive2 set2 vl vl sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=2.46 ps=2.46
+XD2N drive2 set2 vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.83 ps=1.83
+XE2P drive2n drive2 vl vl sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=2.46 ps=2.46
+XE2N drive2n drive2 vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.83 ps=1.83
 XO2P phi2 drive2n vl vl sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=3.2 ps=3.2
 XO2N phi2 drive2n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.2 ps=2.2
 XO2BP phi2b drive2 vl vl sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=3.2 ps=3.2
@@ -50,15 +57,12 @@ XR1B late1a late1 vss sky130_fd_pr__res_high_po w=0.35 l=150
 XR2A phi2 late2a vss sky130_fd_pr__res_high_po w=0.35 l=150
 XR2B late2a late2 vss sky130_fd_pr__res_high_po w=0.35 l=150
 
-* stacked long devices limit the crowbar current on the slow RC edge
-XL1PA late1p late1 vl vl sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.62 ps=1.62
-XL1PB clear1 late1 late1p vl sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.62 ps=1.62
-XL1NA clear1 late1 late1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.62 ps=1.62
-XL1NB late1n late1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.62 ps=1.62
-XL2PA late2p late2 vl vl sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.62 ps=1.62
-XL2PB clear2 late2 late2p vl sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.62 ps=1.62
-XL2NA clear2 late2 late2n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.62 ps=1.62
-XL2NB late2n late2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.62 ps=1.62
+* single devices of double length limit the crowbar current on the slow RC edge and leave
+* no stack node to float
+XL1P clear1 late1 vl vl sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.62 ps=1.62
+XL1N clear1 late1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.62 ps=1.62
+XL2P clear2 late2 vl vl sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.62 ps=1.62
+XL2N clear2 late2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.62 ps=1.62
 
 * STROBE RAMP
 * The ramp is precharged to VL while clk is high and falls through the poly string from the

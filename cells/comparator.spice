@@ -46,24 +46,21 @@ XIBP decide_up outb vl vl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.62 ps=1.62
 
 * SET-RESET LATCH
-* NOR pair on the inverted outputs (the NAND latch on outa and outb); it holds
-* while both decisions are low, that is while the StrongARM is in reset
-XDPA down_stack decide_up vl vl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.24 as=0.24 pd=2.04 ps=2.04
-XDPB down_hold up_hold down_stack vl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.24 as=0.24 pd=2.04 ps=2.04
-XDNA down_hold decide_up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* Cross-coupled inverters with ratioed set and reset pull-downs; a decision pulls one side
+* low and the pair holds it while both decisions are low. No series stack, so every latch
+* node is driven at all times.
+XHUP up_hold down_hold vl vl sky130_fd_pr__pfet_01v8 w=0.42 l=0.3
 + ad=0.12 as=0.12 pd=1.62 ps=1.62
-XDNB down_hold up_hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XHUN up_hold down_hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.62 ps=1.62
-XUPA up_stack decide_down vl vl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XHDP down_hold up_hold vl vl sky130_fd_pr__pfet_01v8 w=0.42 l=0.3
++ ad=0.12 as=0.12 pd=1.62 ps=1.62
+XHDN down_hold up_hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.12 as=0.12 pd=1.62 ps=1.62
+XSET down_hold decide_up vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.24 as=0.24 pd=2.04 ps=2.04
-XUPB up_hold down_hold up_stack vl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XRST up_hold decide_down vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.24 as=0.24 pd=2.04 ps=2.04
-XUNA up_hold decide_down vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.12 as=0.12 pd=1.62 ps=1.62
-XUNB up_hold down_hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.12 as=0.12 pd=1.62 ps=1.62
 
 * COPY LATCH
 * transparent while phi2 is low, so up and upb move only after phi2 falls

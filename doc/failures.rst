@@ -26,6 +26,19 @@ Loop and benches
   nodes. Fix: a generated ``.save`` list of the rail's own nets (``python3 -m letdown.nets``), kept
   equal to the cells by a test.
 
+- **Loop still slewing at the crossings.** The gate preset followed temperature alone, so at
+  fast_cold and slow_hot it put VG some 40 to 80 mV off, and the burst bench refused its window
+  with the first reversal at 4.2 to 8.2 us. Fix: the preset is the gate of a bench copy of one
+  replica finger at the replica's current and source level, which follows process, temperature and
+  VIN. The first reversal now comes at 1.2 to 2.8 us at every crossing.
+- **Brown-out recovery printed as a few ps.** VOUT was already back in its window at the instant
+  VIN regained its level, so the figure read 2.2e-5 us and the unit check refused it. Fix: the
+  recovery is timed from the start of VIN's return ramp.
+- **Event margins read through the bench's own preset.** The VIN step bench at tt, 2.7 V, gave -1.11 V
+  at the first cut's XR2 in the first microsecond, while the preset held VG from the operating point.
+  Fix: the event benches read margins from the settled window on (4 us), and only for the regulator's
+  own devices. Start-up from every node at 0 stays the bench for margins at power-up.
+
 Comparator and clock
 --------------------
 
@@ -48,6 +61,32 @@ Comparator and clock
 Pump and clamp
 --------------
 
+- **Top plate above its VG well on every lift.** The transfer needs the top plate above VG, so the
+  top-plate PMOS with their wells on VG forward-biased by 0.2 to 0.4 V. Fix: the wells sit on their
+  own node, kicked about 0.1 VIN above VG through a MIM before the lift and pulled back to VG after.
+- **Gate-restore pair forward-biased in start-up.** XR1 and XR2 sat about 1.2 V above their VG well
+  because the coupling caps rode up with VIN while VG was low. Fix: the top-plate gates are driven
+  straight from VIN-domain inverters, because VG never sits more than about 0.4 V above VIN, and the
+  capacitive level shifter is gone.
+- **Level-shifter drains kicked by their own gate edge.** Only a weak l=2 load held them, so they went
+  0.4 to 0.7 V past a rail. Fix: cross-coupled NMOS keepers and neutralising MIM from the opposite
+  phase, which leave about 0.13 V.
+- **Bottom plate below vss.** It fell 0.22 to 0.42 V when the top plate came down while only a weak
+  switch held it. Fix: a narrow pair brings the top plate down from VG while the bottom plate is
+  still on the lift, and the wide pair follows.
+- **Decision reaching vclamp during the lift.** It lifted the top plate 0.3 V above its well at
+  fast_hot. Fix: the clamp's select is delayed until the top plate sits on vclamp.
+- **Well kick ending too early.** It fell while the top plate was still at VG. Fix: the kick ends
+  from the slow-rise node of the sequence.
+- **Down level sagged to 0.47 V at slow_cold 2.7 V.** The new sequence draws 4 to 7 uA from a buffer
+  that gave about 4 uA. Fix: the buffer's tail and output mirror doubled.
+- **vclamp collapsed by up to 1.2 V.** Lift and hold overlapped and the lift reset slowly. Fix: hold
+  closes one gate after the lift opens, with a sharper reset and a slow return of hold.
+- **Level shifters powered up in the wrong state.** Fix: the stronger halves swapped, checked in the
+  pump start-up deck.
+- **Well lagged VG by 83 mV at the start of the ramp.** A PMOS cannot pass VG below its threshold.
+  Fix: an NMOS in parallel with the well's return switch.
+
 - **Down step half size.** The bottom plate was released before the top plate had reached VG, so it
   rode up with the top plate. Fix: a slower release through long-channel delay stages and a wider
   hold NMOS.
@@ -57,6 +96,20 @@ Pump and clamp
 - **Slew under 7.5 mV/us at the fast corners.** Fix: Cp raised from 0.67 to 0.80 pF.
 - **VIN current over budget.** Oversized coupling capacitors and crowbar current on the slow
   level-shifter edges. Fix: minimum first inverters and smaller coupling capacitors.
+
+Follower core layout
+--------------------
+
+- **Outer diffusion on the wrong net.** The outer region at the right end followed the drain parity
+  rule, so its dummy became a VIN-to-VOUT device gated by VIN. Fix: each outer region takes the kind
+  of the region inside it.
+- **Dummies counted by LVS.** Dummy gates tied to vss were extra devices. Fix: each dummy's gate is
+  tied to its own outer diffusion, which makes it a shorted dummy.
+- **Merge read its own output.** With the extracted key set, signoff extract writes the project's
+  netlist rather than Magic's. Fix: the path is a variable that make extract clears.
+- **Via enclosure.** The shortened drain met1 left end vias with 0.07 um enclosure (via.5a). Fix: the
+  met1 segments run 0.1 to 0.15 um past the straps.
+- **VIN-to-VG capacitance read 0.** The bench's VIN source had no AC magnitude. Fix: ``ac 1`` on VIN.
 
 Startup and bias
 ----------------

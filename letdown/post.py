@@ -159,12 +159,13 @@ def startup(folder, name="startup", rate=True):
         emit("t_settle_us", 1e6 * settle)
 
 
+# only the rail's main nets are saved on the slow ramps, so no margin is read there
+
 def startup_ramp(folder):
-    startup(folder, "startup_ramp")
+    startup(folder, "startup_ramp", rate=False)
 
 
 def startup_1ms(folder):
-    # only the rail's main nets are saved over a millisecond, so no margin is read here
     startup(folder, "startup_1ms", rate=False)
 
 

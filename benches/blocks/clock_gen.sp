@@ -2,6 +2,7 @@
 .include {root}/cells/clock_gen.spice
 .include {root}/cells/comparator.spice
 
+.option reltol=3e-4
 .param vlset=1.82
 .param period=200n
 
@@ -35,11 +36,13 @@ XLub upb 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * start from a down decision, so that an up at the end shows the comparator working
 .ic v(xcmp.up_hold)=0 v(xcmp.copy)=0
 
-.save v(clk) v(phi1) v(phi1b) v(phi2) v(phi2b) v(clk_cmp) v(up) i(Vvl) i(Vm1) i(Vm1b) i(Vm2) i(Vm2b)
-
 .control
+set num_threads=1
+set filetype=binary
+
 * REGULATION
 tran 0.05n 2.4u 0 0.05n
+write clock_regulation.raw
 let vh = 0.91
 meas tran dead_21 trig v(phi2) val=vh fall=1 td=1.2u targ v(phi1) val=vh rise=1 td=1.2u
 meas tran dead_12 trig v(phi1) val=vh fall=1 td=1.2u targ v(phi2) val=vh rise=1 td=1.2u
@@ -78,6 +81,8 @@ echo "ivl_ua = $&ivl_ua"
 echo "ivl_load_ua = $&ivl_load_ua"
 echo "ivl_core_ua = $&ivl_core_ua"
 echo "up_end_v = $&up_end"
+echo "rating_case = regulation"
+shell PYTHONPATH={root} python3 -m letdown.ratings deck.sp clock_regulation.raw
 
 * START-UP SUPPLY
 * VL of 1.1 V is where the loop takes over at the lowest battery voltage, with vfb on
@@ -85,6 +90,7 @@ echo "up_end_v = $&up_end"
 alter Vvl dc = 1.1
 alter Vfb_source dc = 0.724
 tran 0.05n 2.4u 0 0.05n
+write clock_low.raw
 let vh = 0.55
 meas tran low_dead_21 trig v(phi2) val=vh fall=1 td=1.2u targ v(phi1) val=vh rise=1 td=1.2u
 meas tran low_dead_12 trig v(phi1) val=vh fall=1 td=1.2u targ v(phi2) val=vh rise=1 td=1.2u
@@ -103,5 +109,7 @@ echo "low_strobe_delay_ns = $&low_strobe_delay_ns"
 echo "low_strobe_lead_ns = $&low_strobe_lead_ns"
 echo "low_ivl_ua = $&low_ivl_ua"
 echo "low_up_end_v = $&low_up_end"
+echo "rating_case = low_supply"
+shell PYTHONPATH={root} python3 -m letdown.ratings deck.sp clock_low.raw
 .endc
 .end

@@ -1,4 +1,5 @@
 comparator block bench
+.option reltol=3e-4
 .include {root}/cells/divider.spice
 .include {root}/cells/clock_gen.spice
 .include {root}/cells/comparator.spice
@@ -42,6 +43,8 @@ CUPBI upb_ideal 0 20f
 
 .control
 set num_threads=1
+* the ramp runs at the default tolerance to keep it short; margins are read at 3e-4 below
+option reltol=1e-3
 tran 0.05n 25u 0 0.2n
 let half = 0.5*v(vl)[0]
 let split = abs(v(xcomparator.outa) - v(xcomparator.outb))
@@ -88,5 +91,14 @@ print trip_vfb_rising_mv trip_vfb_falling_mv trip_dc_rising_mv trip_dc_falling_m
 print trip_ideal_rising_mv trip_ideal_falling_mv
 print error_vfb_rising_mv error_vfb_falling_mv error_dc_rising_mv error_dc_falling_mv
 print decision_rising_ns decision_falling_ns
+
+* DEVICE MARGINS
+* every net saved over the first 3 us of the same ramp, where the decisions settle
+save all
+set filetype=binary
+option reltol=3e-4
+tran 0.05n 3u 0 0.2n
+write comparator_block.raw
+shell PYTHONPATH={root} python3 -m letdown.ratings deck.sp comparator_block.raw
 .endc
 .end

@@ -128,42 +128,86 @@ Cup up 0 20f
 Cupb upb 0 20f
 
 * BLOCKS
+* the sense sources give the clamp's load on VG and the pump's draw from vclamp
 Vvg_sense vg vg_clamp 0
 Xclamp vgate 0 vg_clamp up upb nbias vclamp clamp
-Xpump vgate vg 0 vclamp phi1 phi1b phi2 phi2b pump
+Vpump_sense vclamp vclamp_pump 0
+Xpump vgate vg 0 vclamp_pump phi1 phi1b phi2 phi2b pump
 
 .options reltol=1e-4
-.save v(vg) v(vclamp) v(xpump.top) v(xpump.bot) v(xpump.g1) v(xpump.g2) v(cp_probe)
-.save i(vgate) i(vvg_sense) v(xpump.d1) v(xpump.d2) v(phi2)
-.save @m.xpump.xp1.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp1.msky130_fd_pr__pfet_g5v0d10v5[ibs] @m.xpump.xp2.msky130_fd_pr__pfet_g5v0d10v5[ibd]
-.save @m.xpump.xp2.msky130_fd_pr__pfet_g5v0d10v5[ibs] @m.xpump.xp3.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp3.msky130_fd_pr__pfet_g5v0d10v5[ibs]
-.save @m.xpump.xp4.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp4.msky130_fd_pr__pfet_g5v0d10v5[ibs] @m.xpump.xp5.msky130_fd_pr__pfet_g5v0d10v5[ibd]
-.save @m.xpump.xp5.msky130_fd_pr__pfet_g5v0d10v5[ibs] @m.xpump.xp6.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp6.msky130_fd_pr__pfet_g5v0d10v5[ibs]
-.save @m.xpump.xp7.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp7.msky130_fd_pr__pfet_g5v0d10v5[ibs] @m.xpump.xp8.msky130_fd_pr__pfet_g5v0d10v5[ibd]
-.save @m.xpump.xp8.msky130_fd_pr__pfet_g5v0d10v5[ibs] @m.xpump.xp9.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp9.msky130_fd_pr__pfet_g5v0d10v5[ibs]
-.save @m.xpump.xp10.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp10.msky130_fd_pr__pfet_g5v0d10v5[ibs] @m.xpump.xp11.msky130_fd_pr__pfet_g5v0d10v5[ibd]
-.save @m.xpump.xp11.msky130_fd_pr__pfet_g5v0d10v5[ibs] @m.xpump.xp12.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp12.msky130_fd_pr__pfet_g5v0d10v5[ibs]
-.save @m.xpump.xp13.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp13.msky130_fd_pr__pfet_g5v0d10v5[ibs] @m.xpump.xp14.msky130_fd_pr__pfet_g5v0d10v5[ibd]
-.save @m.xpump.xp14.msky130_fd_pr__pfet_g5v0d10v5[ibs] @m.xpump.xp15.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp15.msky130_fd_pr__pfet_g5v0d10v5[ibs]
-.save @m.xpump.xp16.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp16.msky130_fd_pr__pfet_g5v0d10v5[ibs] @m.xpump.xp17.msky130_fd_pr__pfet_g5v0d10v5[ibd]
-.save @m.xpump.xp17.msky130_fd_pr__pfet_g5v0d10v5[ibs] @m.xpump.xp18.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp18.msky130_fd_pr__pfet_g5v0d10v5[ibs]
-.save @m.xpump.xp19.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp19.msky130_fd_pr__pfet_g5v0d10v5[ibs] @m.xpump.xp20.msky130_fd_pr__pfet_g5v0d10v5[ibd]
-.save @m.xpump.xp20.msky130_fd_pr__pfet_g5v0d10v5[ibs] @m.xpump.xp21.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp21.msky130_fd_pr__pfet_g5v0d10v5[ibs]
-.save @m.xpump.xp22.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp22.msky130_fd_pr__pfet_g5v0d10v5[ibs] @m.xpump.xp23.msky130_fd_pr__pfet_g5v0d10v5[ibd]
-.save @m.xpump.xp23.msky130_fd_pr__pfet_g5v0d10v5[ibs] @m.xpump.xp24.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp24.msky130_fd_pr__pfet_g5v0d10v5[ibs]
-.save @m.xpump.xb2.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xb2.msky130_fd_pr__pfet_g5v0d10v5[ibs] @m.xclamp.xula.msky130_fd_pr__pfet_g5v0d10v5[ibd]
-.save @m.xclamp.xula.msky130_fd_pr__pfet_g5v0d10v5[ibs] @m.xclamp.xulb.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xulb.msky130_fd_pr__pfet_g5v0d10v5[ibs]
-.save @m.xclamp.xup.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xup.msky130_fd_pr__pfet_g5v0d10v5[ibs] @m.xclamp.xdbp.msky130_fd_pr__pfet_g5v0d10v5[ibd]
-.save @m.xclamp.xdbp.msky130_fd_pr__pfet_g5v0d10v5[ibs] @m.xclamp.xdt.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xdt.msky130_fd_pr__pfet_g5v0d10v5[ibs]
-.save @m.xclamp.xdmp.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xdmp.msky130_fd_pr__pfet_g5v0d10v5[ibs] @m.xclamp.xdp.msky130_fd_pr__pfet_g5v0d10v5[ibd]
-.save @m.xclamp.xdp.msky130_fd_pr__pfet_g5v0d10v5[ibs] @m.xclamp.xlp1.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp1.msky130_fd_pr__pfet_g5v0d10v5[ibs]
-.save @m.xclamp.xlp2.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp2.msky130_fd_pr__pfet_g5v0d10v5[ibs] @m.xclamp.xlp3.msky130_fd_pr__pfet_g5v0d10v5[ibd]
-.save @m.xclamp.xlp3.msky130_fd_pr__pfet_g5v0d10v5[ibs] @m.xclamp.xlp4.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp4.msky130_fd_pr__pfet_g5v0d10v5[ibs]
-.save @m.xclamp.xsup.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xsup.msky130_fd_pr__pfet_g5v0d10v5[ibs] @m.xclamp.xsdp.msky130_fd_pr__pfet_g5v0d10v5[ibd]
-.save @m.xclamp.xsdp.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+
+* SAVED NETS
+* every net of a rated device, for the margin readout
+.save v(bias_feed) v(cp_probe) v(nbias) v(phi2) v(phi2b) v(up) v(upb) v(vclamp) v(vclamp_pump)
+.save v(vg) v(vg_clamp) v(vgate) v(vl) v(vmain) v(vout) v(xclamp.da) v(xclamp.db)
+.save v(xclamp.dhold) v(xclamp.dm) v(xclamp.dnd1) v(xclamp.dnd2) v(xclamp.dnmid) v(xclamp.dt)
+.save v(xclamp.pb) v(xclamp.sd) v(xclamp.sdb) v(xclamp.su) v(xclamp.sub) v(xclamp.t1)
+.save v(xclamp.t2) v(xclamp.ua) v(xclamp.ub) v(xclamp.uhold) v(xclamp.upd1) v(xclamp.upd2)
+.save v(xclamp.upmid) v(xclamp.ut) v(xclamp.xu) v(xclamp.xub) v(xpump.a1) v(xpump.b1)
+.save v(xpump.b2) v(xpump.bot) v(xpump.c1) v(xpump.c2) v(xpump.c3) v(xpump.c4) v(xpump.c5)
+.save v(xpump.g3) v(xpump.hold) v(xpump.kick) v(xpump.lift) v(xpump.liftb) v(xpump.liftx)
+.save v(xpump.lor) v(xpump.q1) v(xpump.set) v(xpump.sn) v(xpump.snor) v(xpump.sp) v(xpump.t2n)
+.save v(xpump.t2p) v(xpump.top) v(xpump.vw) v(xpump.wgate) v(xpump.wn) v(xpump.wor) v(xpump.x2)
+.save v(xpump.x2b) v(xpump.xor)
+.save i(vgate) i(vvg_sense) i(vpump_sense)
+.save @m.xclamp.xula.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xula.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xclamp.xulb.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xulb.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xclamp.xup.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xup.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xclamp.xdbp.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xdbp.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xclamp.xdt.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xdt.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xclamp.xdmp.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xdmp.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xclamp.xdp.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xdp.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xclamp.xlp1.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp1.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xclamp.xlp2.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp2.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xclamp.xlp3.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp3.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xclamp.xlp4.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp4.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xclamp.xlp5.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp5.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xclamp.xlp6.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp6.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xclamp.xlp7.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp7.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xclamp.xlp8.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp8.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xclamp.xlp9.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp9.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xclamp.xlp10.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp10.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xclamp.xlp11.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp11.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xclamp.xlp12.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp12.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xclamp.xsup.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xsup.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xclamp.xsdp.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xsdp.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xp1.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp1.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xp2.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp2.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xp3.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp3.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xp4.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp4.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xp5.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp5.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xp6.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp6.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xp7.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp7.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xp8.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp8.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xp9.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp9.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xp10.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp10.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xp11.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp11.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xp28.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp28.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xp29.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp29.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xp12.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp12.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xp13.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp13.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xp14.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp14.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xp22.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp22.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xp26.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp26.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xp27.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp27.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xp16.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp16.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xp17.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp17.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xp18.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp18.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xp19.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp19.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xp20.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp20.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xp21.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp21.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xp23.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp23.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xp24.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp24.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xp25.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp25.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xb2.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xb2.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 
 .control
 tran 0.1n 15.1u 0 0.1n
+
+* RATINGS
+set filetype=binary
+write pump.raw
+shell PYTHONPATH={root} python3 -m letdown.ratings deck.sp pump.raw
 
 * CAPACITANCES
 meas tran vg_before find v(vg) at=0.55u
@@ -192,35 +236,20 @@ let t_down = t_down + 100e-9
 meas tran alt_up_lift find v(vclamp) at=$&t_up
 meas tran alt_down_lift find v(vclamp) at=$&t_down
 
-* TOP PLATE
-* excursion above VG while phi2 is high, and the kick left on the floating plate after the
-* top switch opens
+* TOP PLATE AND ITS WELL
 let top_over = v(xpump.top) - v(vg)
-meas tran top_kick max top_over from=3u to=15u
-let connected = v(phi2) gt vphase/2
-let top_over = connected*top_over - (1 - connected)
 meas tran top_max max top_over from=3u to=15u
-let gate_over = v(xpump.g1) - v(vg)
-meas tran g1_max max gate_over from=3u to=15u
-let gate_over = v(xpump.g2) - v(vg)
-meas tran g2_max max gate_over from=3u to=15u
-
-* RATINGS
-* oxide of the VG-referred gates and the voltage across the coupling and pump capacitors
-let stress = v(vg) - v(xpump.g1)
-meas tran stress_1 max stress from=1u to=15u
-let stress = v(xpump.top) - v(xpump.g2)
-meas tran stress_2 max stress from=1u to=15u
-let stress = abs(v(xpump.d1) - v(xpump.g1))
-meas tran mim_1 max stress from=1u to=15u
-let stress = abs(v(xpump.d2) - v(xpump.g2))
-meas tran mim_2 max stress from=1u to=15u
+let well_room = v(xpump.vw) - v(xpump.top)
+meas tran well_room_min min well_room from=1u to=15u
+let well_room = v(xpump.vw) - v(vg)
+meas tran well_vg_min min well_room from=1u to=15u
+meas tran well_vg_max max well_room from=1u to=15u
 let stress = abs(v(xpump.top) - v(xpump.bot))
-meas tran mim_3 max stress from=1u to=15u
+meas tran mim_max max stress from=1u to=15u
 
 * WELLS ON VIN
 let i_well = -1
-foreach device xpump.xp1 xpump.xp2 xpump.xp3 xpump.xp4 xpump.xp5 xpump.xp6
+foreach device xclamp.xula xclamp.xulb xclamp.xup xclamp.xdbp xclamp.xdt xclamp.xdmp
   let i_junction = vecmax(@m.{$device}.msky130_fd_pr__pfet_g5v0d10v5[ibd])
   if i_junction > i_well
     let i_well = i_junction
@@ -230,7 +259,7 @@ foreach device xpump.xp1 xpump.xp2 xpump.xp3 xpump.xp4 xpump.xp5 xpump.xp6
     let i_well = i_junction
   end
 end
-foreach device xpump.xp7 xpump.xp8 xpump.xp9 xpump.xp10 xpump.xp11 xpump.xp12
+foreach device xclamp.xdp xclamp.xlp1 xclamp.xlp2 xclamp.xlp3 xclamp.xlp4 xclamp.xlp5
   let i_junction = vecmax(@m.{$device}.msky130_fd_pr__pfet_g5v0d10v5[ibd])
   if i_junction > i_well
     let i_well = i_junction
@@ -240,7 +269,7 @@ foreach device xpump.xp7 xpump.xp8 xpump.xp9 xpump.xp10 xpump.xp11 xpump.xp12
     let i_well = i_junction
   end
 end
-foreach device xpump.xp13 xpump.xp14 xpump.xp15 xpump.xp16 xpump.xp17 xpump.xp18
+foreach device xclamp.xlp6 xclamp.xlp7 xclamp.xlp8 xclamp.xlp9 xclamp.xlp10 xclamp.xlp11
   let i_junction = vecmax(@m.{$device}.msky130_fd_pr__pfet_g5v0d10v5[ibd])
   if i_junction > i_well
     let i_well = i_junction
@@ -250,7 +279,7 @@ foreach device xpump.xp13 xpump.xp14 xpump.xp15 xpump.xp16 xpump.xp17 xpump.xp18
     let i_well = i_junction
   end
 end
-foreach device xpump.xp19 xpump.xp20 xpump.xp21 xpump.xp22 xpump.xp23 xpump.xp24
+foreach device xclamp.xlp12 xclamp.xsup xclamp.xsdp xpump.xp1 xpump.xp2 xpump.xp3
   let i_junction = vecmax(@m.{$device}.msky130_fd_pr__pfet_g5v0d10v5[ibd])
   if i_junction > i_well
     let i_well = i_junction
@@ -260,7 +289,7 @@ foreach device xpump.xp19 xpump.xp20 xpump.xp21 xpump.xp22 xpump.xp23 xpump.xp24
     let i_well = i_junction
   end
 end
-foreach device xpump.xb2 xclamp.xula xclamp.xulb xclamp.xup xclamp.xdbp xclamp.xdt
+foreach device xpump.xp4 xpump.xp5 xpump.xp6 xpump.xp7 xpump.xp8 xpump.xp9
   let i_junction = vecmax(@m.{$device}.msky130_fd_pr__pfet_g5v0d10v5[ibd])
   if i_junction > i_well
     let i_well = i_junction
@@ -270,7 +299,7 @@ foreach device xpump.xb2 xclamp.xula xclamp.xulb xclamp.xup xclamp.xdbp xclamp.x
     let i_well = i_junction
   end
 end
-foreach device xclamp.xdmp xclamp.xdp xclamp.xlp1 xclamp.xlp2 xclamp.xlp3 xclamp.xlp4
+foreach device xpump.xp10 xpump.xp11 xpump.xp28 xpump.xp29 xpump.xp12 xpump.xp13
   let i_junction = vecmax(@m.{$device}.msky130_fd_pr__pfet_g5v0d10v5[ibd])
   if i_junction > i_well
     let i_well = i_junction
@@ -280,7 +309,7 @@ foreach device xclamp.xdmp xclamp.xdp xclamp.xlp1 xclamp.xlp2 xclamp.xlp3 xclamp
     let i_well = i_junction
   end
 end
-foreach device xclamp.xsup xclamp.xsdp
+foreach device xpump.xp14 xpump.xp22 xpump.xp26 xpump.xp27 xpump.xp16 xpump.xp17
   let i_junction = vecmax(@m.{$device}.msky130_fd_pr__pfet_g5v0d10v5[ibd])
   if i_junction > i_well
     let i_well = i_junction
@@ -290,13 +319,34 @@ foreach device xclamp.xsup xclamp.xsdp
     let i_well = i_junction
   end
 end
-
+foreach device xpump.xp18 xpump.xp19 xpump.xp20 xpump.xp21 xpump.xp23 xpump.xp24
+  let i_junction = vecmax(@m.{$device}.msky130_fd_pr__pfet_g5v0d10v5[ibd])
+  if i_junction > i_well
+    let i_well = i_junction
+  end
+  let i_junction = vecmax(@m.{$device}.msky130_fd_pr__pfet_g5v0d10v5[ibs])
+  if i_junction > i_well
+    let i_well = i_junction
+  end
+end
+foreach device xpump.xp25 xpump.xb2
+  let i_junction = vecmax(@m.{$device}.msky130_fd_pr__pfet_g5v0d10v5[ibd])
+  if i_junction > i_well
+    let i_well = i_junction
+  end
+  let i_junction = vecmax(@m.{$device}.msky130_fd_pr__pfet_g5v0d10v5[ibs])
+  if i_junction > i_well
+    let i_well = i_junction
+  end
+end
 * CURRENTS
 meas tran ivin_all avg i(vgate) from=3u to=15u
 meas tran ivin_held_up avg i(vgate) from=3u to=7u
 meas tran ivin_held_down avg i(vgate) from=7u to=11u
 meas tran ivin_alt avg i(vgate) from=11u to=15u
 meas tran ivg_avg avg i(vvg_sense) from=3u to=15u
+meas tran iclamp_down avg i(vpump_sense) from=9u to=11u
+meas tran iclamp_up avg i(vpump_sense) from=5u to=7u
 
 * VG ONCE A CYCLE
 * sampled in mid phi1, where VG is still
@@ -338,33 +388,25 @@ let ratio_up = step_up_mv/ideal_up_mv
 let ratio_down = step_down_mv/ideal_down_mv
 let slew_up_mv_us = 5*step_up_mv
 let slew_down_mv_us = 5*step_down_mv
-let top_exc_mv = 1e3*tran1.top_max
-let top_kick_mv = 1e3*tran1.top_kick
-let gate_over_mv = 1e3*tran1.g1_max
-if tran1.g2_max > tran1.g1_max
-  let gate_over_mv = 1e3*tran1.g2_max
-end
+let top_over_vg_mv = 1e3*tran1.top_max
+let well_over_top_mv = 1e3*tran1.well_room_min
+let well_over_vg_min_mv = 1e3*tran1.well_vg_min
+let well_over_vg_max_mv = 1e3*tran1.well_vg_max
+let mim_max_v = tran1.mim_max
 let i_well_na = 1e9*tran1.i_well
-let gate_stress_v = tran1.stress_1
-if tran1.stress_2 > gate_stress_v
-  let gate_stress_v = tran1.stress_2
-end
-let mim_max_v = tran1.mim_1
-if tran1.mim_2 > mim_max_v
-  let mim_max_v = tran1.mim_2
-end
-if tran1.mim_3 > mim_max_v
-  let mim_max_v = tran1.mim_3
-end
 let ivin_ua = -1e6*tran1.ivin_all
 let ivin_up_ua = -1e6*tran1.ivin_held_up
 let ivin_down_ua = -1e6*tran1.ivin_held_down
 let ivin_alt_ua = -1e6*tran1.ivin_alt
 let ivg_clamp_na = 1e9*tran1.ivg_avg
+let iclamp_up_ua = 1e6*tran1.iclamp_up
+let iclamp_down_ua = 1e6*tran1.iclamp_down
 print c_vg_pf c_p_ff
 print step_up_mv step_down_mv step_alt_mv alt_to_held ratio_up ratio_down
 print slew_up_mv_us slew_down_mv_us vclamp_up vclamp_down vclamp_up_lift vclamp_down_lift
 print vclamp_alt_up vclamp_alt_up_lift vclamp_alt_down vclamp_alt_down_lift
-print top_exc_mv top_kick_mv gate_over_mv gate_stress_v mim_max_v i_well_na ivin_ua ivin_up_ua ivin_down_ua ivin_alt_ua ivg_clamp_na
+print top_over_vg_mv well_over_top_mv well_over_vg_min_mv well_over_vg_max_mv mim_max_v
+print iclamp_up_ua iclamp_down_ua
+print i_well_na ivin_ua ivin_up_ua ivin_down_ua ivin_alt_ua ivg_clamp_na
 .endc
 .end

@@ -1,8 +1,9 @@
-startup block bench: held-VG source current, released leakage, power-up ramp on the follower core
+startup block bench: held-VG source current, released leakage, re-arm, power-up ramp on the follower core
 .include {root}/cells/startup.spice
 .include {root}/cells/follower_core.spice
 .include {root}/cells/divider.spice
 .include {root}/cells/output_cap.spice
+.option reltol=3e-4
 
 * SUPPLY
 * battery ramps from 0 in 10 us through 1 Ohm
@@ -27,19 +28,29 @@ vgc vgcs 0 pwl(0 0 10u 0 14u {vdd-0.5})
 rgc vgcs vgc 100
 
 * VL AT 1.8 V, VG HELD
-* VL rises after VIN and then ripples; VG moves to VIN - 0.5 V (xd) or is pumped to VIN + 0.6 V (xe)
-vl18 vl18s 0 pwl(0 0 10u 0 12u 1.8)
+* VG moves to VIN - 0.5 V while VL is still 0; VL then rises and ripples, and VG stays (xd)
+* or is pumped to VIN + 0.6 V (xe)
+vl18 vl18s 0 pwl(0 0 20u 0 22u 1.8)
 * 20 mV of 5 MHz loop ripple from 25 us
 vrip vl18r vl18s sin(0 0.02 5meg 25u)
 rl18 vl18r vl18 1k
 vmd vin vind 0
 xd vind vgd vl18 0 startup
-vgd vgds 0 pwl(0 0 15u 0 18u {vdd-0.5})
+vgd vgds 0 pwl(0 0 10u 0 14u {vdd-0.5})
 rgd vgds vgd 100
 vme vin vine 0
 xe vine vge vl18 0 startup
-vge vges 0 pwl(0 0 15u 0 20u {vdd+0.6})
+vge vges 0 pwl(0 0 10u 0 14u {vdd-0.5} 30u {vdd-0.5} 40u {vdd+0.6})
 rge vges vge 100
+
+* RE-ARM
+* VG moves to 2 V with VL at 0; VL rises to 1.8 V, falls back to 0.6 V and returns
+vlr vlrs 0 pwl(0 0 20u 0 22u 1.8 35u 1.8 37u 0.6 47u 0.6 49u 1.8)
+rlr vlrs vlre 1k
+vmf vin vinf 0
+xr vinf vgf vlre 0 startup
+vgf vgfs 0 pwl(0 0 10u 0 14u 2.0)
+rgf vgfs vgf 100
 
 * RAMP ON THE FOLLOWER CORE
 * VL carries the divider and a 20 uA replica-sink stand-in, VOUT a 350 uA sink;
@@ -60,11 +71,10 @@ xnsout voutr nsref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=70 l=2 nf=14
 
 .control
 set num_threads=1
+set filetype=binary
 option method=gear
-save v(vin) v(vga) v(vgb) v(vgc) v(vgd) v(vge) v(vgr) v(vlr) v(voutr)
-+ i(vga) i(vgb) i(vgc) i(vgd) i(vge) i(vma) i(vmb) i(vmc) i(vmd) i(vme) i(vmr)
-+ v(xs.on) v(xs.dl) v(xs.dg) v(xs.off) v(xs.pb) v(xs.well) v(xe.well) v(xe.g2) v(xe.on) v(xd.on)
 tran 10n 60u 0 20n uic
+write startup_block.raw
 
 * HELD VG, VL AT 0
 meas tran i_vg_1v0 avg i(vga) from=25u to=30u
@@ -81,10 +91,7 @@ echo "i_vg_vin_minus_0v5_ua = $&i_vg_top_ua"
 meas tran i_off avg i(vmd) from=50u to=60u
 meas tran i_vin_e avg i(vme) from=50u to=60u
 meas tran i_vg_e avg i(vge) from=50u to=60u
-meas tran on_d max v(xd.on) from=20u to=60u
-meas tran on_e max v(xe.on) from=22u to=60u
 meas tran well_e find v(xe.well) at=60u
-meas tran g2_e find v(xe.g2) at=60u
 meas tran vge_end find v(vge) at=60u
 let i_vin_off_ua = 1e6*i_off
 let i_rev_na = -1e9*i_vin_e
@@ -92,15 +99,26 @@ let i_vg_leak_na = -1e9*i_vg_e
 echo "i_vin_off_ua = $&i_vin_off_ua"
 echo "i_rev_na = $&i_rev_na"
 echo "i_vg_leak_na = $&i_vg_leak_na"
-echo "on_released_max = $&on_d"
-echo "on_pumped_max = $&on_e"
 echo "vg_pumped = $&vge_end"
 echo "well_pumped = $&well_e"
-echo "g2_pumped = $&g2_e"
+
+* RE-ARM
+meas tran i_rearm_first avg i(vgf) from=15u to=20u
+meas tran i_rearm_off avg i(vgf) from=30u to=35u
+meas tran i_rearm_low avg i(vgf) from=42u to=47u
+meas tran i_rearm_back avg i(vgf) from=55u to=60u
+let i_rearm_first_ua = 1e6*i_rearm_first
+let i_rearm_off_ua = 1e6*i_rearm_off
+let i_rearm_low_ua = 1e6*i_rearm_low
+let i_rearm_back_ua = 1e6*i_rearm_back
+echo "i_rearm_first_ua = $&i_rearm_first_ua"
+echo "i_rearm_released_ua = $&i_rearm_off_ua"
+echo "i_rearm_vl_low_ua = $&i_rearm_low_ua"
+echo "i_rearm_released_again_ua = $&i_rearm_back_ua"
 
 * RAMP
 meas tran vl_max max v(vlr) from=0 to=60u
-meas tran t_rel when v(xs.on)=1.0 fall=1
+meas tran t_rel when v(xs.stage_e)=1.2 fall=1
 meas tran vg_rel find v(vgr) at=$&t_rel
 meas tran vl_rel find v(vlr) at=$&t_rel
 meas tran vin_rel find v(vin) at=$&t_rel
@@ -109,18 +127,10 @@ meas tran vl_end find v(vlr) at=60u
 meas tran vout_end find v(voutr) at=60u
 meas tran i_peak max i(vmr) from=0 to=$&t_rel
 meas tran i_after avg i(vmr) from=50u to=60u
-meas tran on_end find v(xs.on) at=60u
 let t_release_us = 1e6*t_rel
 let i_start_peak_ua = 1e6*i_peak
 let i_after_ua = 1e6*i_after
 let vg_headroom = vin_rel - vg_rel
-* without the pump VL may stop short of 1.5 V; -1 then
-let t_vl15_us = -1
-if vl_max > 1.5
-  meas tran t_vl15 when v(vlr)=1.5 rise=1
-  let t_vl15_us = 1e6*t_vl15
-end
-echo "t_vl15_us = $&t_vl15_us"
 echo "vl_max = $&vl_max"
 echo "t_release_us = $&t_release_us"
 echo "vg_release = $&vg_rel"
@@ -129,8 +139,10 @@ echo "vin_minus_vg_release = $&vg_headroom"
 echo "vg_end = $&vg_end"
 echo "vl_end = $&vl_end"
 echo "vout_end = $&vout_end"
-echo "on_end = $&on_end"
 echo "i_vin_peak_ua = $&i_start_peak_ua"
 echo "i_vin_after_ua = $&i_after_ua"
+
+* DEVICE MARGINS
+shell PYTHONPATH={root} python3 -m letdown.ratings deck.sp startup_block.raw
 .endc
 .end

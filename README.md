@@ -34,15 +34,15 @@ Each block is one hand-written SPICE subcircuit under `cells/`, and `cells/letdo
 
 | Cell | Contents |
 |---|---|
-| follower_core | MN (25,000/1 um, 1,250 fingers), replica MR (2,780/1 um), CG of about 400 pF (thick-oxide MOS with MIM over it) |
+| follower_core | MN (25,000/1 um, 1,250 fingers), replica MR (2,800/1 um, 140 fingers) in four groups about the array centre, CG of about 400 pF (thick-oxide MOS with MIM over it); drawn by `layout/follower_core.py` |
 | output_cap | about 195 pF on VOUT, thick-oxide MOS with MIM over it |
 | bias | poly resistor from VL into a thick NMOS diode (nbias); sinks of about 250 uA on VOUT and 20 uA on VL |
 | divider | 38 equal res_high_po segments at about 10 uA, tapped 25 up (VL = 1.824 V); 47 pF of thin-oxide VL decoupling |
-| comparator | 1 pF on each input, StrongARM with an 8/1 um pair, NOR hold latch, copy latch transparent while phi2 is low |
-| clock_gen | thick-oxide clock input, non-overlapping phi1/phi2 with about 5 ns dead time, strobe about 60 ns into phi2 |
-| clamp | PMOS-diode divider of VG (13 nA), up and down level buffers at 2/3 and 1/3 of VG, level-shifted select |
-| pump | Cp of 0.8 pF MIM, top-plate PMOS switches with wells on VG and a capacitive level shifter, VL-to-VIN level shifters, sequenced bottom plate |
-| startup | VIN-biased 60 uA source into VG through a switch whose well and gate follow max(VIN, VG); releases on VL near 1.66 V or VG within 0.3 V of VIN |
+| comparator | 1 pF on each input, StrongARM with an 8/1 um pair, cross-coupled hold latch with ratioed set and reset, copy latch transparent while phi2 is low |
+| clock_gen | poly divider (0.9 of the pin) into a thin-oxide inverter, non-overlapping phi1/phi2 with about 5 ns dead time, strobe about 60 ns into phi2 |
+| clamp | PMOS-diode divider of VG (13 nA), up and down level buffers at 2/3 and 1/3 of VG, level-shifted and delayed select |
+| pump | Cp of 0.8 pF MIM, top-plate PMOS switches gated from VIN with their wells on a node kicked above VG for the lift, VL-to-VIN phase level shifter with keepers, sequenced bottom plate |
+| startup | VIN-biased source of about 60 uA into VG, run by levels alone: while VL is below about 1.6 V (re-armed below about 1.0 V), VG is more than 0.13 V below VIN and VIN is above about 2 V; its blocking switch's well follows the source node or VG |
 
 ## Results
 
