@@ -6,9 +6,12 @@ block simulations of the follower and comparator. The table below keeps each fin
 now covers it and the figure that run gave on the first-cut transistor schematic. Rows marked *open*
 are still listed in ``signoff/pending``.
 
-Unless a row names another run, the figures come from ``signoff run signoff/letdown_rail.toml`` as
-``.ci/run`` ran it on a clean clone on 2026-12-21 (build/signoff/letdown_rail/spec), and from the
-block benches run with ``make blocks`` (build/blocks) on the same day.
+In the first table, unless a row names another run, the figures come from the first cut's
+``signoff run signoff/letdown_rail.toml`` as ``.ci/run`` ran it on a clean clone on 2026-12-21
+(build/signoff/letdown_rail/spec), and from the block benches run with ``make blocks``
+(build/blocks) on the same day. The second table's figures marked CI come from the clean-clone
+``.ci/run`` of 2026-12-22, in which every row simulated the follower core as its merged extraction,
+and its block-bench figures from the block benches run the same day.
 
 .. list-table::
    :header-rows: 1
@@ -52,8 +55,12 @@ block benches run with ``make blocks`` (build/blocks) on the same day.
      - The clock pin reaches 1.98 V, over the thin-oxide rating, and a margin taken at chosen nodes
        would miss it.
      - serious
-     - Thick-oxide clock input stage on VL; margin_v over every terminal pair of every kit device.
-     - rating row (startup bench at 4.5 V, every corner): -1.15 to -1.26 V, missed on junction forward bias in the pump and startup. The clock pin reaches 1.98 V at fast_hot on thick-oxide gates only, whose gate-oxide margin is 3.49 V at the least (fast_hot). *Open.*
+     - First cut: a thick-oxide clock input stage on VL. Its drains were kicked up to 0.17 V past
+       VL and vss by the pin's 1 ns edges, so the pin now feeds a 0.9 poly divider into a
+       thin-oxide inverter and meets only resistors (highest gate voltage 1.78 V). margin_v covers
+       every terminal pair of every kit device.
+     - clock_gen block bench: margin +0.037 to +0.152 V at tt, slow_cold and fast_hot with VL at
+       1.82 and 1.1 V. rating row: see R13.
    * - R6
      - The follower droops 1.3 to 1.6 kT/q per e-fold of current and Cgs is about 24 pF, so the
        burst droop exceeds its allotment at 85 C.
@@ -70,15 +77,18 @@ block benches run with ``make blocks`` (build/blocks) on the same day.
    * - R8
      - The extracted core with one instance per finger makes every run 10 to 15 times slower.
      - serious
-     - MN in wide fingers; one extracted static run timed at the first layout landing.
-     - Not run yet: the core is not drawn. The schematic run times per bench are in the README.
+     - MN in 20 um fingers, and a merged extraction (R17).
+     - See R17.
    * - R9
      - Settled VG spans about 0.3 V over corners, so a bench started from one VG is still slewing
        when it measures.
      - moderate
-     - VG preset from the temperature for the first 1 us; every bench prints the first decision
-       reversal and its measurement refuses a window in which the loop still slews.
-     - static at every corner and mismatch sample: first reversal at 1.2 to 2.4 us, before the 14 us window; burst, dc_load and rejection: 1.2 to 1.8 us, before their windows from 4 us (burst, dc_load) and 6 us (rejection).
+     - VG preset for the first 1 us (from the temperature in the first cut, now from a bench copy
+       of a replica finger, see R16); every bench prints the first decision reversal and its
+       measurement refuses a window in which the loop still slews.
+     - First cut: static at every corner and mismatch sample gave the first reversal at 1.2 to
+       2.4 us, before the 14 us window; burst, dc_load and rejection 1.2 to 1.8 us, before their
+       windows from 4 us and 6 us. Now: every row bench of the CI run of 2026-12-22 gave its first reversal at 1.2 to 2.2 us.
    * - R10
      - A decision that reaches vclamp while phi2 still drives the bottom plate moves up to two steps.
      - moderate
@@ -109,3 +119,94 @@ A second reading of the plan found one case, and it held when simulated.
   down even on up decisions (VOUT stayed near 1.11 V). The up buffer's tail was widened from 1.6 to
   5 uA, and the rail now settles in 71.9 us at slow_cold. The project's own row startup_low
   (VIN ramped to 2.7 V at every corner) keeps the case: 38.7 to 71.9 us against 80 us.
+
+Review of the first cut
+-----------------------
+
+The first-cut transistor design was reviewed once it regulated at every corner, by reading its
+netlists and benches, repeating its clean-clone CI run, reducing the saved start-up waveforms device
+by device and running the row benches at crossings of process against temperature. Its findings and
+the runs that now cover them are below. Figures marked CI come from the clean-clone run named at the
+top of this page.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - R13
+     - 152 of 223 rated devices below zero margin at slow_cold 4.5 V: the pump's gate-restore pair,
+       level-shifter pull-downs kicked past a rail on every edge, floating NOR-latch stack nodes in
+       the comparator, and some 100 more by under 0.1 V.
+     - serious
+     - Keepers on every series-stack node, a cross-coupled hold latch in the comparator, the clock
+       pin through a poly divider into a thin inverter, level shifters with cross-coupled keepers
+       and neutralising MIM, RC-filtered control nets in the startup. margin_v reads each terminal
+       to reltol times its magnitude plus vntol and prints the counts and the worst five.
+     - rating row (CI): -0.305 to -0.363 V over the three corners (first cut -1.15 to -1.26 V), 165 to 177 of 333 rated devices below zero, worst the pump's phase level-shifter drains and bottom-plate switches. *Open.* What is left is switching over- and undershoot past a
+       rail at inverter outputs, level-shifter drains and latch nodes, which a margin read to about
+       1 mV at a 1.8 V rail does not allow.
+   * - R14
+     - The pump's top plate rises 0.21 to 0.29 V above its VG well on every lift.
+     - serious
+     - Top-plate wells on their own node, kicked about 0.1 VIN above VG through a MIM before the
+       lift and returned to VG after it; top-plate gates driven from VIN-domain inverters, which
+       removes the VG-referred level shifter and its gate-restore pair.
+     - Pump block bench (tt, slow_cold and fast_cold at 2.7 V, fast_hot and slow_cold at 4.5 V):
+       the well stays 93 to 130 mV above the top plate at its peak, steps 1.87 to 2.23 mV up and
+       1.42 to 2.41 mV down, alternating within 3% of the held step. The pump and clamp together
+       still reach -0.125 to -0.155 V there, on level-shifter drains and stack nodes. startup_low
+       (CI): 37.3 to 62.7 us over the three corners (first cut 38.7 to 71.9 us) against 80 us; the 60 us aim is missed at slow_cold.
+   * - R15
+     - The startup's well selector floats while VIN and VG are within about 1.1 V, so VG and node x
+       sit 0.4 to 0.55 V forward into it at 2.7 and 3.6 V.
+     - serious
+     - The well follows the source node while the startup charges and VG once it is off, switched
+       by the startup's own sequence, so it has no dead zone.
+     - Own rows rating_low and rating_mid (CI): -0.332 to -0.381 V and -0.275 to -0.357 V. *Open*, on other
+       blocks: the startup's own devices are within 6.3 mV of their ratings in the whole-circuit
+       start-up runs at slow_cold. VIN step rows (CI): VOUT 1.7803 to 1.8552 V, margin -0.350 to -0.379 V.
+   * - R16
+     - The gate preset follows temperature alone, so at fast_cold and slow_hot the burst bench's
+       loop is still slewing at its window.
+     - moderate
+     - The preset is the gate of a bench copy of one replica finger at the replica's current and
+       source level. The crossings run from benches/crossings/crossings.toml, outside signoff/.
+     - ``make crossings`` (doc/crossings.rst): the first decision reversal comes at 1.2 to 2.8 us at
+       every crossing and VIN, before every window.
+   * - R17
+     - Magic's extraction has one instance per finger, about 1,600 devices, which takes a start-up
+       run past signoff's 30-minute limit.
+     - serious
+     - make extract merges Magic's netlist into one device each for MN, MR and the MOS part of CG
+       (total W and nf, summed junction areas, no m) and keeps every extracted capacitance; the
+       rows simulate it through the ``extracted`` key.
+     - The merged netlist matches the schematic in signoff's LVS and gives 33.9252 dB of core
+       rejection at tt against 33.9255 dB from Magic's per-finger netlist. The 4.5 V start-up run
+       at slow_cold took 8 min 25 s on it. CI times per bench are in the README.
+   * - R18
+     - With the gate held only by CG the core's own bench is singular, or trivial.
+     - moderate
+     - VG through 1 GOhm from the VG that gives 1.8 V at 5 mA, found per corner; VL carries 40 uA;
+       the VIN-to-VG capacitance is its own figure with a goal; the layout fault aims at LVS.
+     - core_rejection (CI): 33.28 to 34.56 dB. VIN-to-VG capacitance 9.20 to 9.81 pF against a goal
+       of 10.1 pF, 1.19 pF of it from the drawn wiring. The layout fault (replica source joined to
+       VOUT) fails LVS.
+   * - R19
+     - Start-up at VIN 2.7 V reaches the window at 71.9 us at slow_cold against 80 us.
+     - moderate
+     - startup_low rerun after every change to the pump or startup; aim under 60 us.
+     - startup_low (CI): 37.3 to 62.7 us over the three corners (first cut 38.7 to 71.9 us) against 80 us; the 60 us aim is missed at slow_cold.
+   * - R20
+     - With a 100 us ramp the startup releases at VL near 0.98 V and never re-arms; slower ramps
+       leave the rail near 0.74 V.
+     - serious
+     - Charging depends on levels alone: while VL is below about 1.6 V (re-armed below about
+       1.0 V), VG more than 0.13 V below VIN and VIN above about 2 V; no latch.
+     - Own row startup_slow_ramp (CI): 81.4 to 91.9 us from the ramp's start against 180 us. Startup block bench on the follower core with
+       a 1 ms ramp: release at VL 1.49, 1.59 and 1.38 V at tt, slow_cold and fast_hot. The
+       whole-circuit 1 ms ramp was not run (see doc/crossings.rst).

@@ -46,28 +46,43 @@ Each block is one hand-written SPICE subcircuit under `cells/`, and `cells/letdo
 
 ## Results
 
-Every figure below is from the transistor schematic with estimated wire loads (no layout is drawn yet), from `signoff run signoff/letdown_rail.toml` as `.ci/run` ran it on a clean clone on 2026-12-21 (its build/signoff/letdown_rail/spec/table.md). Rows marked (extracted core) will be judged on the extracted core once it is drawn.
+Every figure below is from `signoff run signoff/letdown_rail.toml` as `.ci/run` ran it on a clean clone on 2026-12-22 (its build/signoff/letdown_rail/spec/table.md). In every row the follower core is simulated as its merged extraction from the drawn layout (`make extract`), and the other blocks as transistor schematics with estimated wire loads, which is why signoff labels each status "on the schematic". Rows marked (extracted core) are therefore judged on the extracted core, and the others on the same netlist.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VOUT minimum through the burst pattern, typical corner alone | at least 1.62 | 1.7302 | V | tt | 1.7302 | 1.7302 | met on the schematic |
-| VOUT maximum through the burst pattern, typical corner alone | at most 1.98 | 1.8286 | V | tt | 1.8286 | 1.8286 | met on the schematic |
-| VOUT minimum through the burst pattern, VIN 2.7 to 4.5 V (extracted core) | at least 1.62 | 1.7181 | V | fast_hot vdd=2.7 | 1.7181 | 1.7414 | met on the schematic |
-| VOUT maximum through the burst pattern, VIN 2.7 to 4.5 V (extracted core) | at most 1.98 | 1.8343 | V | fast_hot vdd=2.7 | 1.8267 | 1.8343 | met on the schematic |
-| Static VOUT at 100 uA load, VIN 2.7 to 4.5 V, untrimmed (extracted core) | at least 1.74, at most 1.86 | 1.8226 | V | tt vdd=3.6 | 1.8152 | 1.8226 | met on the schematic |
-| Static VOUT at 100 uA load, VIN 2.7 and 4.5 V, fixed-seed mismatch at typical (extracted core) | at least 1.74, at most 1.86 | 1.8301 | V | tt vdd=4.5 sample 8 | 1.8176 | 1.8301 | met on the schematic |
-| Loop stability: VOUT limit-cycle ripple at 100 uA load, peak to peak | at most 0.02 | 0.0098117 | V | slow_cold vdd=3.6 | 0.0056121 | 0.0098117 | met on the schematic |
-| Quiescent current, excluding the reference and clock | at most 350 | 309.33 | uA | tt vdd=3.6 | 309.33 | 309.33 | met on the schematic |
-| VOUT with 10 mA DC load at VIN 2.7 V | at least 1.62 | 1.7048 | V | slow_cold | 1.7048 | 1.7048 | met on the schematic |
-| Time from the start of a 0 to 3.6 V, 10 us VIN ramp until VOUT enters 1.62 to 1.98 V and stays | at most 80 | 23.814 | us | slow_cold vdd=3.6 | 19.751 | 23.814 | met on the schematic |
-| Least margin of any device to its voltage rating, VIN ramped to 4.5 V | at least 0 | -1.263 | V | slow_cold vdd=4.5 | -1.263 | -1.1546 | missed on the schematic |
-| 1 MHz rejection from VIN to VOUT, 100 mV on 3.6 V, 5 mA load, in transient | at least 26 | 30.042 | dB | tt vdd=3.6 | 30.042 | 34.051 | met on the schematic |
+| VOUT minimum through the burst pattern, typical corner alone | at least 1.62 | 1.721 | V | tt | 1.721 | 1.721 | met on the schematic |
+| VOUT maximum through the burst pattern, typical corner alone | at most 1.98 | 1.8224 | V | tt | 1.8224 | 1.8224 | met on the schematic |
+| VOUT minimum through the burst pattern, VIN 2.7 to 4.5 V (extracted core) | at least 1.62 | 1.7195 | V | fast_hot vdd=2.7 | 1.7195 | 1.7385 | met on the schematic |
+| VOUT maximum through the burst pattern, VIN 2.7 to 4.5 V (extracted core) | at most 1.98 | 1.8332 | V | fast_hot vdd=4.5 | 1.8215 | 1.8332 | met on the schematic |
+| Static VOUT at 100 uA load, VIN 2.7 to 4.5 V, untrimmed (extracted core) | at least 1.74, at most 1.86 | 1.8217 | V | tt vdd=3.6 | 1.8154 | 1.8217 | met on the schematic |
+| Static VOUT at 100 uA load, VIN 2.7 and 4.5 V, fixed-seed mismatch at typical (extracted core) | at least 1.74, at most 1.86 | 1.8266 | V | tt vdd=4.5 sample 3 | 1.8193 | 1.8266 | met on the schematic |
+| Loop stability: VOUT limit-cycle ripple at 100 uA load, peak to peak | at most 0.02 | 0.0074866 | V | slow_cold vdd=3.6 | 0.0035478 | 0.0074866 | met on the schematic |
+| Quiescent current, excluding the reference and clock | at most 350 | 328.46 | uA | tt vdd=3.6 | 328.46 | 328.46 | met on the schematic |
+| VOUT with 10 mA DC load at VIN 2.7 V | at least 1.62 | 1.7034 | V | slow_cold | 1.7034 | 1.7034 | met on the schematic |
+| Time from the start of a 0 to 3.6 V, 10 us VIN ramp until VOUT enters 1.62 to 1.98 V and stays | at most 80 | 24.798 | us | slow_cold vdd=3.6 | 16.715 | 24.798 | met on the schematic |
+| Least margin of any device to its voltage rating, VIN ramped to 4.5 V | at least 0 | -0.36301 | V | fast_hot vdd=4.5 | -0.36301 | -0.30508 | missed on the schematic |
+| 1 MHz rejection from VIN to VOUT, 100 mV on 3.6 V, 5 mA load, in transient | at least 26 | 30.109 | dB | tt vdd=3.6 | 30.109 | 34.056 | met on the schematic |
 | Behavioural model against the transistors: minimum VOUT on the burst pattern | at most 0.025 |  | V |  |  |  | not measured |
-| DC droop from 100 uA to 10 mA load | at most 0.1 | 0.16047 | V | fast_hot | 0.11543 | 0.16047 | missed on the schematic (stretch) |
-| Limit-cycle ripple at 100 uA load, peak to peak | at most 0.01 | 0.0098117 | V | slow_cold vdd=3.6 | 0.0056121 | 0.0098117 | met on the schematic (stretch) |
-| Time from the start of a 0 to 2.7 V, 10 us VIN ramp until VOUT enters 1.62 to 1.98 V and stays | at most 80 | 71.933 | us | slow_cold vdd=2.7 | 38.739 | 71.933 | met on the schematic |
+| DC droop from 100 uA to 10 mA load | at most 0.1 | 0.14529 | V | fast_hot | 0.11544 | 0.14529 | missed on the schematic (stretch) |
+| Limit-cycle ripple at 100 uA load, peak to peak | at most 0.01 | 0.0074866 | V | slow_cold vdd=3.6 | 0.0035478 | 0.0074866 | met on the schematic (stretch) |
+| Time from the start of a 0 to 2.7 V, 10 us VIN ramp until VOUT enters 1.62 to 1.98 V and stays | at most 80 | 62.746 | us | slow_cold vdd=2.7 | 37.327 | 62.746 | met on the schematic |
+| Time from the start of a 0 to 3.6 V, 100 us VIN ramp until VOUT enters 1.62 to 1.98 V and stays, 80 us after the ramp's end | at most 180 | 91.939 | us | fast_hot vdd=3.6 | 81.372 | 91.939 | met on the schematic |
+| Least margin of any device to its voltage rating, VIN ramped to 2.7 V | at least 0 | -0.38146 | V | fast_hot vdd=2.7 | -0.38146 | -0.33161 | missed on the schematic |
+| Least margin of any device to its voltage rating, VIN ramped to 3.6 V | at least 0 | -0.35749 | V | fast_hot vdd=3.6 | -0.35749 | -0.27474 | missed on the schematic |
+| VOUT minimum through VIN steps between 2.7 and 4.5 V in 1 us, both ways | at least 1.62 | 1.7803 | V | fast_hot vdd=4.5 | 1.7803 | 1.7973 | met on the schematic |
+| VOUT maximum through VIN steps between 2.7 and 4.5 V in 1 us, both ways | at most 1.98 | 1.8552 | V | fast_hot vdd=4.5 | 1.846 | 1.8552 | met on the schematic |
+| Least margin of any device to its voltage rating through the VIN steps | at least 0 | -0.3791 | V | fast_hot vdd=4.5 | -0.3791 | -0.34966 | missed on the schematic |
+| VOUT minimum through a 10 mA load applied and released in 1 ns | at least 1.62 | 1.648 | V | fast_hot vdd=4.5 | 1.648 | 1.6916 | met on the schematic |
+| VOUT maximum through a 10 mA load applied and released in 1 ns | at most 1.98 | 1.8365 | V | fast_hot vdd=4.5 | 1.8293 | 1.8365 | met on the schematic |
+| Least margin of any device to its voltage rating through the load step | at least 0 | -0.3796 | V | fast_hot vdd=2.7 | -0.3796 | -0.26635 | missed on the schematic |
 
-The last row is the project's own (start-up from the lowest supply). Two binding rows are open and listed in `signoff/pending`: the device rating margin, because junctions in the pump, clamp and startup forward-bias during switching and start-up, and the model's agreement, because the behavioural model is not built yet. The DC droop stretch row is not met (115 to 160 mV).
+The last ten rows are the project's own: start-up from the lowest supply and from a 100 us ramp, the device rating at 2.7 and 3.6 V, and VIN and load steps. Six binding rows are open and listed in `signoff/pending`. The five rating rows miss by 0.27 to 0.38 V, because inverter outputs, level-shifter drains and latch nodes in the pump, clamp, comparator and clock_gen are kicked past a rail while they switch, and margins are read to the simulator's resolution. The model's agreement is open because the behavioural model is not built yet. The DC droop stretch row is not met (115 to 145 mV).
+
+The core's own configuration, `signoff run signoff/follower_core.toml`, passed in the same run: zero DRC errors in KLayout and Magic, an LVS match, core_rejection 33.28 to 34.56 dB against at least 26 dB, a VIN-to-VG capacitance of 9.20 to 9.81 pF against a goal of 10.1 pF, and its layout fault caught by LVS.
+
+![The follower core: CG on the left, the MN finger rows with MR at their centre on the right](doc/follower_core_layout.png)
+
+The layout plot is made by `layout/plot_layout.py` from the GDS that `make layout` writes. The core is 663 by 222 um. The crossings of process against temperature and of passives against transistors are run by `make crossings`, outside CI, and their figures are in [doc/crossings.rst](doc/crossings.rst).
 
 ![VOUT and VG through the burst at the typical corner](doc/burst_tt.png)
 
@@ -89,16 +104,19 @@ The tests run pytest on the measurement code and then `signoff run signoff/letdo
 make test
 ```
 
-`make blocks` runs the block benches under `benches/blocks/` at tt, slow_cold and fast_hot, `make budget` prints the error budget from them, and `make crossings` runs them at the corner crossings (outside CI). After a change to the cells, `python3 -m letdown.nets` rewrites the list of nets that the startup bench saves.
+`make layout` draws the follower core into build/gds/follower_core.gds and `make extract` builds the merged extraction that every row simulates; `make test` runs both first. `make blocks` runs the block benches under `benches/blocks/` at tt, slow_cold and fast_hot, `make mismatch` runs the comparator offset and replica benches over 30 fixed seeds at typical and prints the mean and sigma of each, and `make budget` prints the error budget from both. `make crossings` runs the whole-circuit row benches at the corner crossings and `make block-crossings` the block benches there (both outside CI). After a change to the cells, `python3 -m letdown.nets` rewrites the list of nets that the start-up and event benches save.
 
 ## Run times in CI
 
-The same clean-clone CI run took 21.5 minutes on 8 cores, with eight simulations at once: 19 minutes of spec check and under 3 minutes for the planted divider fault, which reruns static_vout at every corner.
+The same clean-clone CI run took 34.6 minutes on 8 cores, with eight simulations at once: under 2 minutes for the layout, its extraction and the core's configuration, 30 minutes of spec check and 4 minutes for the planted divider fault, which reruns static_vout at every corner. The 4.5 V start-up run at slow_cold took 8 min 25 s with the merged extraction when it was timed alone.
 
 | Bench | Runs | Seconds per run |
 |---|---|---|
-| static | 29, and 9 more for the planted fault | 68 to 92 |
-| burst | 7 | 35 to 41 |
-| dc_load | 3 | 49 to 54 |
-| startup | 9 | 358 to 473 |
-| rejection | 3 | 59 to 65 |
+| static | 29, and 9 more for the planted fault | 102 to 142 |
+| burst | 7 | 71 to 94 |
+| dc_load | 3 | 85 to 98 |
+| startup | 9 | 599 to 775 |
+| startup_ramp | 3 | 494 to 547 |
+| rejection | 3 | 104 to 118 |
+| vin_step | 6 | 103 to 115 |
+| load_step | 6 | 106 to 127 |
