@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix that went in.
+Each entry is a failure met while the design was built, with its cause and the fix that went in.
 
 Loop and benches
 ----------------
@@ -41,6 +41,18 @@ Loop and benches
 
 Comparator and clock
 --------------------
+
+- **Comparator hold-latch stack nodes reached 2.29 V.** The NOR latch's PMOS stacks floated while VL
+  was at 1.83 V, past the thin-oxide VDS rating. Fix: a cross-coupled latch with ratioed set and
+  reset pull-downs, which has no series stack.
+- **Clock stack nodes kicked 0.15 to 0.27 V past the rails.** The dead-time inverters' series pairs
+  and the phase-gate NAND stacks floated. Fix: one device of double length in place of each pair,
+  and a keeper on each NAND stack node.
+- **Thick clock-input drains kicked past VL and vss.** The pin's 1 ns edges kicked them by up to
+  0.17 V, most while VL was still near 0. Fix: a 0.9 poly divider into a thin-oxide inverter, so the
+  pin meets only resistors and no gate sees more than 1.78 V.
+- **Comparator bench about 50 times slower at reltol 3e-4, with false gate-to-drain readings at
+  1e-3.** Fix: the ramp runs at 1e-3 and a separate 3 us rating run at 3e-4.
 
 - **StrongARM left unresolved in the loop.** The first comparator (reset devices on its sense nodes,
   a fast 1/0.15 tail) resolved in its own bench at ``reltol=1e-4`` and a 0.1 ns step, but in the
@@ -86,6 +98,11 @@ Pump and clamp
   pump start-up deck.
 - **Well lagged VG by 83 mV at the start of the ramp.** A PMOS cannot pass VG below its threshold.
   Fix: an NMOS in parallel with the well's return switch.
+- **Series-PMOS stack nodes of the pump's NOR gates kicked 0.45 to 0.71 V above VIN.** In the
+  whole-circuit runs the lift gate's stack node floated whenever its VIN-side PMOS was off. Fix: a
+  keeper NMOS on each NOR stack node of the pump and a keeper PMOS on each NAND stack node of the
+  clamp, both gated with the outer device. The VIN step bench at fast_hot, 4.5 V, went from -0.453 V
+  to -0.379 V, and the rating row from -0.71 to -0.36 V.
 
 - **Down step half size.** The bottom plate was released before the top plate had reached VG, so it
   rode up with the top plate. Fix: a slower release through long-channel delay stages and a wider
@@ -114,6 +131,28 @@ Follower core layout
 Startup and bias
 ----------------
 
+- **Startup well floated in a dead zone.** The cross-coupled selector left the well undriven while VIN
+  and VG were within a threshold. Fix: the well is switched by the startup's own state (the source
+  node while it charges, VG once it is off) through an ordered sequence.
+- **Release never re-armed.** A latch was set by the VG detector at a low VIN on a slow ramp. Fix:
+  charging depends on levels only, with hysteresis from the bias-fed load on the VL detector.
+- **VL detector stuck mid-rail at 4.5 V, drawing 60 to 85 uA.** It sat on the soft ground, which the
+  first inverter's crowbar current lifted. Fix: the detector returns to vss and its first inverter
+  is long.
+- **12 to 17 uA in the off state.** The dg keeper pulled current through ROFF and the detector pair.
+  Fix: dg is held at VIN instead.
+- **Well and source node forward at power-up.** The PMOS switches cannot pass VG near 0. Fix: NMOS
+  devices beside XP2 and SX, and the well coupled to VIN more strongly than the source node.
+- **pb 0.14 V above VIN and only about 15 uA of source at slow_cold 2.7 V.** XP1's wide gate reached
+  pb through a weak pass device. Fix: XP1 mirrors pb at all times, with a series switch at its drain
+  and a strong keeper on its drain node.
+- **Long-L inverters kicked their own outputs 0.05 to 0.14 V past VIN.** Fix: RC-filtered control
+  nets and short-L drivers with slow inputs.
+- **Switches too weak on slow ramps at VIN 1.1 to 1.4 V.** Fix: a VIN check near 2 V that reads low
+  while the bias is off.
+- **Source node 14 mV above VIN at 2.7 V.** The pump lifted VG while the release sequence was still
+  running. Fix: the near-VIN signal stops the source at once.
+
 - **No model above L of 20 um.** ngspice rejected a 40 um thick-oxide PMOS ("could not find a valid
   modelname"). Fix: one device at 20 um.
 - **Floating node kicked to 4 V.** A series pair of long PMOS left a floating middle node. Fix: one device.
@@ -127,3 +166,24 @@ Startup and bias
   and VL 1.30 V. The clamp's bias follows VL, so its up buffer had a 0.6 uA tail and held the up
   level at 1.15 V against 1.6 V, and the pump stepped VG down on up decisions. Fix: the up buffer's
   tail widened to 5 uA at typical; the rail now settles in 72 us at slow_cold, 2.7 V.
+
+Device ratings
+--------------
+
+The rating rows are still missed after three rounds of mends, each judged by the start-up bench with
+margins read to the simulator's resolution:
+
+- **First cut:** -1.15 to -1.26 V at 4.5 V, 152 of 223 devices below zero (CI run of 2026-12-21,
+  margins read with no allowance).
+- **Block mends:** the pump rebuilt with VIN-gated top-plate switches and a kicked well, the startup
+  rewritten to run by levels, the comparator's hold latch and the clock input replaced. -0.69 to
+  -0.72 V at slow_cold, 159 to 162 of 317 to 327 devices below zero.
+- **Stack keepers:** a keeper on every series-stack node of the pump and clamp. -0.27 to -0.38 V
+  over every corner and VIN, 159 to 177 of 333 devices below zero (CI run of 2026-12-22).
+
+What is left is switching over- and undershoot. An inverter's output is kicked past its rail through
+its own Cgd and the next stage's Miller charge while its input edge outruns the device that holds it.
+A plain chain of thick-oxide inverters with 1 ns edges at slow_cold, 2.7 V, overshot its rails by 15
+to 160 mV in a block run, and the margin allows about 1 mV at a 1.8 V rail. Closing the rows needs
+every fast node's edge slowed below its holder's response, which we have not done for the pump's
+level shifters and bottom-plate switches, the comparator's outputs and the clock_gen phase drivers.
