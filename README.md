@@ -86,7 +86,7 @@ The layout plot is made by `layout/plot_layout.py` from the GDS that `make layou
 
 ![VOUT and VG through the burst at the typical corner](doc/burst_tt.png)
 
-The plot is from `make burst` (the burst bench at tt, 3.6 V) of 2026-12-21. The gate preset is released at 1 us, and the loop then toggles VG in steps of about 2 mV. The burst starts at 6 us. VG sags about 10 mV through Cgs as it starts, the loop pumps it back up during the burst, and it ends a few mV high and returns in the microsecond of recovery.
+The plot is from `make burst` (the burst bench at tt, 3.6 V) of 2026-12-22. The gate preset is released at 1 us, and the loop then toggles VG in steps of about 2 mV. The burst starts at 6 us. VG falls about 20 mV through the burst, faster than the loop's up steps restore it, so the burst minimum (1.721 V) comes near its end, and the loop brings VG back up during the microsecond of recovery.
 
 ## Running it
 
