@@ -80,6 +80,8 @@ The last ten rows are the project's own: start-up from the lowest supply and fro
 
 The core's own configuration, `signoff run signoff/follower_core.toml`, passed in the same run: zero DRC errors in KLayout and Magic, an LVS match, core_rejection 33.28 to 34.56 dB against at least 26 dB, a VIN-to-VG capacitance of 9.20 to 9.81 pF against a goal of 10.1 pF, and its layout fault caught by LVS.
 
+The error budget (`make budget`, run on 2026-12-22 from the block benches at tt, slow_cold and fast_hot and from `make mismatch`) takes the comparator and replica mismatch terms from 30 fixed-seed samples at typical. The comparator's input offset had a mean of -0.30 mV and a sigma of 1.86 mV, and the replica against the main follower a mean of -0.27 mV and a sigma of 0.16 mV. Control accuracy then comes to 15.6 to 16.3 mV, and the worst stack with the held-gate burst droop is 1.7067 V at fast_hot, 87 mV above the window.
+
 ![The follower core: CG on the left, the MN finger rows with MR at their centre on the right](doc/follower_core_layout.png)
 
 The layout plot is made by `layout/plot_layout.py` from the GDS that `make layout` writes. The core is 663 by 222 um. The crossings of process against temperature and of passives against transistors are run by `make crossings`, outside CI, and their figures are in [doc/crossings.rst](doc/crossings.rst).
