@@ -6,7 +6,6 @@ they were run, and from the kit's mismatch coefficients otherwise; the report sa
 """
 
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -48,12 +47,7 @@ def block_figures(bench, corner):
     log = BLOCKS / bench / corner / "run.log"
     if not log.is_file():
         raise BudgetError(f"{log} is missing: run make blocks first")
-    figures = {}
-    for line in log.read_text().splitlines():
-        match = re.match(r"^([a-z_0-9]+) = ([-+0-9.eE]+)\s*$", line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    return mismatch.figures(log)
 
 
 def need(figures, name, where):

@@ -10,16 +10,25 @@ class MismatchError(Exception):
     pass
 
 
+def figures(log):
+    """Every 'name = value' figure printed in one run log."""
+    found = {}
+    for line in Path(log).read_text().splitlines():
+        match = re.match(r"^([a-z_0-9]+) = ([-+0-9.eE]+)\s*$", line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
 def figure(log, name):
     """The value printed as 'name = value' in one run log."""
     log = Path(log)
     if not log.is_file():
         raise MismatchError(f"{log} is missing")
-    for line in log.read_text().splitlines():
-        match = re.match(rf"^{re.escape(name)} = ([-+0-9.eE]+)\s*$", line)
-        if match:
-            return float(match.group(1))
-    raise MismatchError(f"{log}: no figure {name}")
+    found = figures(log)
+    if name not in found:
+        raise MismatchError(f"{log}: no figure {name}")
+    return found[name]
 
 
 def statistics(values):
