@@ -176,7 +176,7 @@ top of this page.
      - moderate
      - The preset is the gate of a bench copy of one replica finger at the replica's current and
        source level. The crossings run from benches/crossings/crossings.toml, outside signoff/.
-     - ``make crossings`` (doc/crossings.rst): the first decision reversal comes at 1.2 to 2.8 us at
+     - ``make crossings`` of 2026-12-22 (doc/crossings.rst): the first decision reversal comes at 1.2 to 2.4 us at
        every crossing and VIN, before every window.
    * - R17
      - Magic's extraction has one instance per finger, about 1,600 devices, which takes a start-up

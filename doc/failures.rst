@@ -27,10 +27,10 @@ Loop and benches
   equal to the cells by a test.
 
 - **Loop still slewing at the crossings.** The gate preset followed temperature alone, so at
-  fast_cold and slow_hot it put VG some 40 to 80 mV off, and the burst bench refused its window
-  with the first reversal at 4.2 to 8.2 us. Fix: the preset is the gate of a bench copy of one
-  replica finger at the replica's current and source level, which follows process, temperature and
-  VIN. The first reversal now comes at 1.2 to 2.8 us at every crossing.
+  fast_cold and slow_hot the burst bench refused its window, with the first reversal at 4.2 to
+  8.2 us in the review of the first cut. Fix: the preset is the gate of a bench copy of one replica
+  finger at the replica's current and source level, which follows process, temperature and VIN.
+  The first reversal now comes at 1.2 to 2.4 us at every crossing (make crossings of 2026-12-22).
 - **Brown-out recovery printed as a few ps.** VOUT was already back in its window at the instant
   VIN regained its level, so the figure read 2.2e-5 us and the unit check refused it. Fix: the
   recovery is timed from the start of VIN's return ramp.
