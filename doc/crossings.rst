@@ -211,13 +211,78 @@ Every bench settled before its window: the first decision reversal came at 1.2 t
 Start-up
 --------
 
-STARTUP_TABLE
+The start-up bench from every node at 0, VIN ramped in 10 us, at 2.7 and 3.6 V. Both start-up
+rows (at most 80 us) are met at every crossing, and every rating row is missed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VIN (V)
+     - In the window from (us)
+     - margin_v (V)
+     - Devices below zero, of 333
+     - Worst device
+   * - fast_cold
+     - 2.7
+     - 50.9
+     - -0.398
+     - 160
+     - xpump.xk2
+   * - fast_cold
+     - 3.6
+     - 19.3
+     - -0.314
+     - 158
+     - xpump.xk1
+   * - slow_hot
+     - 2.7
+     - 43.5
+     - -0.301
+     - 154
+     - xpump.xk1
+   * - slow_hot
+     - 3.6
+     - 27.2
+     - -0.666
+     - 165
+     - xpump.xt1
+   * - slow_passive_low
+     - 2.7
+     - 47.6
+     - -0.362
+     - 162
+     - xpump.xb0
+   * - slow_passive_low
+     - 3.6
+     - 19.8
+     - -0.331
+     - 170
+     - xpump.xk1
+   * - fast_passive_high
+     - 2.7
+     - 47.0
+     - -0.292
+     - 175
+     - xpump.xk1
+   * - fast_passive_high
+     - 3.6
+     - 28.7
+     - -0.632
+     - 175
+     - xpump.xt1
+
+At slow_hot and fast_passive_high, 3.6 V, the worst devices are the pump's top-plate switches
+XT1, XT1W and XT3, whose drains rise 0.63 to 0.67 V above their kicked well during start-up. The
+pump block bench at the CI corners showed vclamp rising about 0.15 V above that well before the
+clamp has its bias, and here it is larger. It is not mended.
 
 Misses
 ------
 
-- **Rating rows.** The margins are -0.29 to -0.45 V here, as at the CI corners, for the same reason:
-  switching over- and undershoot in the pump, clamp, comparator and clock_gen. They stay listed in
+- **Rating rows.** The margins are -0.29 to -0.67 V here. Most of it is the switching over- and
+  undershoot in the pump, clamp, comparator and clock_gen that the CI corners show, and the worst
+  two runs add the pump's top plate above its well in start-up (above). The rows stay listed in
   ``signoff/pending``.
 - **Quiescent current at the ff crossings.** 359.9 and 375.0 uA at fast_cold and 359.8 and
   373.1 uA at fast_passive_high (2.7 and 4.5 V), against the 350 uA that the specification sets at
