@@ -161,6 +161,8 @@ top of this page.
        1.42 to 2.41 mV down, alternating within 3% of the held step. The pump and clamp together
        still reach -0.125 to -0.155 V there, on level-shifter drains and stack nodes. startup_low
        (CI): 37.3 to 62.7 us over the three corners (first cut 38.7 to 71.9 us) against 80 us; the 60 us aim is missed at slow_cold.
+       *Open* at two crossings: in start-up at slow_hot and fast_passive_high, 3.6 V, the top
+       plate's switches sit 0.63 to 0.67 V above their well (``make crossings``, doc/crossings.rst).
    * - R15
      - The startup's well selector floats while VIN and VG are within about 1.1 V, so VG and node x
        sit 0.4 to 0.55 V forward into it at 2.7 and 3.6 V.
