@@ -156,7 +156,8 @@ top of this page.
      - Top-plate wells on their own node, kicked about 0.1 VIN above VG through a MIM before the
        lift and returned to VG after it; top-plate gates driven from VIN-domain inverters, which
        removes the VG-referred level shifter and its gate-restore pair.
-     - Pump block bench (tt, slow_cold and fast_cold at 2.7 V, fast_hot and slow_cold at 4.5 V):
+     - Pump block bench, run before the stack keepers were added (tt, slow_cold and fast_cold at
+       2.7 V, fast_hot and slow_cold at 4.5 V):
        the well stays 93 to 130 mV above the top plate at its peak, steps 1.87 to 2.23 mV up and
        1.42 to 2.41 mV down, alternating within 3% of the held step. The pump and clamp together
        still reach -0.125 to -0.155 V there, on level-shifter drains and stack nodes. startup_low
@@ -189,7 +190,7 @@ top of this page.
        rows simulate it through the ``extracted`` key.
      - The merged netlist matches the schematic in signoff's LVS and gives 33.9252 dB of core
        rejection at tt against 33.9255 dB from Magic's per-finger netlist. The 4.5 V start-up run
-       at slow_cold took 8 min 25 s on it. CI times per bench are in the README.
+       at slow_cold took 8 min 25 s on it, timed alone on 2026-12-22. CI times per bench are in the README.
    * - R18
      - With the gate held only by CG the core's own bench is singular, or trivial.
      - moderate
