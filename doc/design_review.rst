@@ -190,7 +190,7 @@ top of this page.
        rows simulate it through the ``extracted`` key.
      - The merged netlist matches the schematic in signoff's LVS and gives 33.9252 dB of core
        rejection at tt against 33.9255 dB from Magic's per-finger netlist. The 4.5 V start-up run
-       at slow_cold took 8 min 25 s on it, timed alone on 2026-12-22. CI times per bench are in the README.
+       at slow_cold took 8 min 25 s on it, timed as a single run on 2026-12-22. CI times per bench are in the README.
    * - R18
      - With the gate held only by CG the core's own bench is singular, or trivial.
      - moderate

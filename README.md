@@ -110,7 +110,7 @@ make test
 
 ## Run times in CI
 
-The same clean-clone CI run took 34.6 minutes on 8 cores, with eight simulations at once: under 2 minutes for the layout, its extraction and the core's configuration, 30 minutes of spec check and 4 minutes for the planted divider fault, which reruns static_vout at every corner. The 4.5 V start-up run at slow_cold took 8 min 25 s with the merged extraction when it was timed alone.
+The same clean-clone CI run took 34.6 minutes on 8 cores, with eight simulations at once: under 2 minutes for the layout, its extraction and the core's configuration, 30 minutes of spec check and 4 minutes for the planted divider fault, which reruns static_vout at every corner. The 4.5 V start-up run at slow_cold took 8 min 25 s with the merged extraction when it was timed as a single run on 2026-12-22, with other simulations sharing the machine.
 
 | Bench | Runs | Seconds per run |
 |---|---|---|
