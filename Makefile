@@ -66,12 +66,14 @@ CROSSINGS_CONFIG := benches/crossings/crossings.toml
 CROSSING_CORNERS := fast_cold,slow_hot,slow_passive_low,fast_passive_high
 STEADY_BENCHES := static burst dc_load rejection vin_step load_step brownout
 
+# make goes on past a set that ends non-zero, so that every set runs; each set's misses are read
+# from its own table.md
 crossings:
-	signoff sim $(CROSSINGS_CONFIG) $(STEADY_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
+	-signoff sim $(CROSSINGS_CONFIG) $(STEADY_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
 	  --at vdd=2.7,4.5 --out build/crossings/steady
-	signoff sim $(CROSSINGS_CONFIG) startup --corner $(CROSSING_CORNERS) --at vdd=2.7,3.6 \
+	-signoff sim $(CROSSINGS_CONFIG) startup --corner $(CROSSING_CORNERS) --at vdd=2.7,3.6 \
 	  --out build/crossings/startup
-	signoff sim $(CROSSINGS_CONFIG) startup_1ms --corner tt,slow_cold,fast_hot,$(CROSSING_CORNERS) \
+	-signoff sim $(CROSSINGS_CONFIG) startup_1ms --corner tt,slow_cold,fast_hot,$(CROSSING_CORNERS) \
 	  --at vdd=3.6 --out build/crossings/ramp
 
 block-crossings:

@@ -44,6 +44,10 @@ XIBN decide_up outb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.62 ps=1.62
 XIBP decide_up outb vl vl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.62 ps=1.62
+* about 20 fF of MIM on each node from here on, so that no edge outruns the row benches'
+* trapezoidal step, where the hold latch rang 0.16 V past VL
+XCDD decide_down vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCDU decide_up vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * SET-RESET LATCH
 * Cross-coupled inverters with ratioed set and reset pull-downs; a decision pulls one side
@@ -61,6 +65,8 @@ XSET down_hold decide_up vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.24 as=0.24 pd=2.04 ps=2.04
 XRST up_hold decide_down vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.24 as=0.24 pd=2.04 ps=2.04
+XCHU up_hold vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCHD down_hold vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * COPY LATCH
 * transparent while phi2 is low, so up and upb move only after phi2 falls
@@ -80,6 +86,9 @@ XTBN copy phi2 keep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.62 ps=1.62
 XTBP copy phi2b keep vl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.62 ps=1.62
+XCCP copy vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCCN copy_n vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCKP keep vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * OUTPUT DRIVERS
 * 20 fF level-shifter inputs

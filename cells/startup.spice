@@ -9,6 +9,13 @@
 * slow input, so that inverter's own output is not kicked past its rail either.
 XRSL sl vss vss sky130_fd_pr__res_high_po w=1 l=30
 XCSL sl vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* A trickle of 0.5 to 1.7 uA from VIN keeps sl 5 to 17 mV above vss while the startup is
+* idle. Without it sl and x sit on vss, and the VG dip of a load step took them 0.3 mV below
+* the substrate through XP2 and XNX. XCSF keeps the middle node below VIN while VIN rises
+* from 0 and neither device conducts yet.
+XSLA sl_feed vss vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=1.62 ps=1.62
+XSLB sl vss sl_feed vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=1.62 ps=1.62
+XCSF sl_feed vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * VL DETECTOR
 * Always on: a long PMOS trickle against a long NMOS on VL. The bias adds XPH to the load
@@ -48,7 +55,11 @@ XM2 pb nc nr vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=11.2 ps=11.2
 XR nr sl vss sky130_fd_pr__res_high_po w=1 l=260
 XPD pb pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=12 as=12 pd=22.4 ps=22.4
 XNC nc bias_off sl vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.252 as=0.252 pd=1.62 ps=1.62
-XPPB pb bias_en vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.252 as=0.252 pd=1.62 ps=1.62
+* XPPB is long so that pb returns to VIN slowly when the bias stops, because XP1's wide gate
+* kicked x1 2.5 mV above VIN through XPK. XCPD holds pb to VIN while the bias starts, when XPPB
+* has let go and the first rise of nc reaches pb through XM2 before XM2 conducts.
+XPPB pb bias_en vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.252 as=0.252 pd=1.62 ps=1.62
+XCPD pb vin sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 
 * VG DETECTOR
 * matched pair; it trips at VG = VIN - 2 uA * ROFF, about 0.13 V, and VG only sees a gate

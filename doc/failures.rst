@@ -70,6 +70,19 @@ Comparator and clock
   by a ratioed NMOS stage whose load runs only in phi2, started from clk.
 - **Strobe too early.** The first RC gave a 30 ns strobe delay. Fix: longer poly.
 
+- **Trapezoidal ringing read as overshoot.** Thin-oxide logic nodes settle in tens of ps, and at the
+  row benches' time step (1 ns, 5 ns at most) the trapezoidal rule rang 0.12 to 0.16 V past VL on
+  the phase predrivers and the hold latch, while a 0.05 ns step showed +0.07 V of margin on the same
+  cells. Fix: 20 fF of MIM on each fast node (32 fF on clk_cmp), and the clock and comparator block
+  benches rate at both steps.
+- **Long-channel logic kicked its own output.** l=0.5 predrivers sent set1 to -0.15 V and drive1n to
+  1.98 V, and the l=1 dead-time inverters lifted clear1 60 mV above VL. Cause: a long holding device
+  passes its own gate edge into the node it holds through its channel charge. Fix: l=0.15 throughout,
+  with the dead-time poly lengthened from 150 to 195 um to keep 5 ns.
+- **Strobe capacitance moved the regulation point.** 50 fF on clk_cmp with 30 fF on sense_n put the
+  static VOUT at 1.8374 V instead of 1.8216 V, with no change in the comparator's own bench. The
+  mechanism was not found. Fix: 32 fF and 20 fF, which give 1.8240 V.
+
 Pump and clamp
 --------------
 
@@ -113,6 +126,43 @@ Pump and clamp
 - **Slew under 7.5 mV/us at the fast corners.** Fix: Cp raised from 0.67 to 0.80 pF.
 - **VIN current over budget.** Oversized coupling capacitors and crowbar current on the slow
   level-shifter edges. Fix: minimum first inverters and smaller coupling capacitors.
+
+- **Logic drains past their rails on every edge.** A thick NMOS holding its drain at vss couples the
+  rest of its gate swing into that drain as it turns off, and nothing holds it then; an inverter
+  holding its output in the linear region passes Cgd dV/dt times its on-resistance. Both gave 10 to
+  300 mV against an allowance of about 2 uV at vss. Fix: the VIN-domain logic of the pump and clamp
+  runs between soft rails (sl above vss, sh below VIN, fed by resistors and decoupled by MIM) while the
+  substrate and wells stay on the true rails. In the pump block bench at tt this took the pump's
+  devices below zero from 63 to 15 at once.
+- **Level-shifter drain released while kicked.** Its keeper was gated by the opposite node, which
+  falls at the same moment. Fix: the pump's keepers are gated from copies of the opposite side a few
+  gates later (b2 and t2p), and the clamp's shifter is cross-coupled through RC.
+- **Coupling caps kicked the thin phase and decision drivers.** The neutralising MIMs of the pump's
+  and clamp's shifters threw the 4.5 V edges back onto phi2, phi2b, up and upb (up to 0.18 V past a
+  rail). Fix: removed from the phases; in the clamp they hang on the filtered gate nodes, which took
+  the kick on up and upb from 120 mV to 2 to 16 mV.
+- **Shifter stuck with a starved pull-down (clamp, slow_cold 4.5 V).** Behind a 72 kOhm soft ground,
+  an unflipped shifter drew 8 uA through its load and lifted sl to 0.58 V, a stable state. Fix: the
+  down buffer's currents hold the clamp's rails through about 30 kOhm, and the loads sit on their own
+  rail behind about 400 kOhm.
+- **Crowbar current lifted the clamp's sl to 0.5 V** with alternating decisions at slow_cold 4.5 V,
+  so the select came after the lift. Fix: narrow select gates.
+- **Stack node 0.15 V over sh in the whole circuit.** The keeper pulled up a node with only junction
+  capacitance. Fix: 8 fF on each stack node.
+- **Clamp logic flipped while VIN ramped through 1.2 V.** It resolved below VTn + |VTp|, where its
+  nodes float. Fix: each capacitor behind a resistor returns to the rail its node takes in the
+  power-up state, so the logic powers up already settled. The clamp now powers up selecting the down
+  level, because with up selected the pump's own power-up pulled vclamp 1.7 mV below vss.
+- **Up-buffer tail below vss at VIN 0.05 V.** ut floated while nbias was 0. Fix: 18 fF from ut to VIN.
+- **40 kOhm pump rails stalled the delay chain at slow_cold.** Fix: 22 kOhm.
+- **Pump reversed at slow_cold.** The hold, slowed by a large cap, was still rising at the next
+  phi2, so the bottom plate never returned. Fix: a small hold cap and a narrow switch that starts the
+  return.
+- **Whole-circuit start-up stalled at VOUT 1.58 V (slow_cold 2.7 V).** With the pump's shifter and
+  liftb on sl, low VL and a 1.74 V up level left the shifter 15 ns late and the lift PMOS about 0.3 V
+  short of gate drive. Fix: shifter and liftb on a stiffer third rail sb, the lift PMOS 4 um, and a
+  block bench with 1.45 V phases and VG at its post-release value (benches/blocks/pump_low.sp).
+- **Timestep too small at slow_cold in the pump benches.** Fix: gear integration there.
 
 Follower core layout
 --------------------
@@ -166,6 +216,14 @@ Startup and bias
   and VL 1.30 V. The clamp's bias follows VL, so its up buffer had a 0.6 uA tail and held the up
   level at 1.15 V against 1.6 V, and the pump stepped VG down on up decisions. Fix: the up buffer's
   tail widened to 5 uA at typical; the rail now settles in 72 us at slow_cold, 2.7 V.
+
+- **sl kicked below the substrate in load steps.** While the startup idles, sl sat at vss, and the
+  VG dip coupled into it by 0.1 to 0.3 mV. Fix: a trickle of 0.5 to 1.7 uA from VIN holds sl 5 to
+  17 mV above vss, with 20 fF on the trickle's middle node, which otherwise rose 0.37 mV above VIN
+  at the start of the ramp.
+- **x1 above VIN when the bias stopped.** Fix: XPPB l=4 and 3 pF from pb to VIN, which also cut the
+  re-arm kick on pb from 9 to 17 mV to about 1 mV. Doubling XPK instead raised the start-up peak
+  current from 552 to 829 uA and was reverted.
 
 Device ratings
 --------------

@@ -25,6 +25,19 @@ XL1b load1b 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 XL2 load2 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 XL2b load2b 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
+* LEVEL-SHIFTER INPUTS
+* Each phase also drives a w=4 l=0.5 thick NMOS whose drain swings 0 to 4.5 V, as the pump's
+* and clamp's shifters do, so its gate charge is thrown back onto the phase on every edge.
+Vshift shift 0 4.5
+XSN1 shift1b phi1 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=5.2 ps=5.2
+XSN1b shift1 phi1b 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=5.2 ps=5.2
+XSP1 shift1b shift1 shift shift sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.252 as=0.252 pd=1.62 ps=1.62
+XSP1b shift1 shift1b shift shift sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.504 as=0.504 pd=2.04 ps=2.04
+XSN2 shift2b phi2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=5.2 ps=5.2
+XSN2b shift2 phi2b 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=5.2 ps=5.2
+XSP2 shift2b shift2 shift shift sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.252 as=0.252 pd=1.62 ps=1.62
+XSP2b shift2 shift2b shift shift sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.504 as=0.504 pd=2.04 ps=2.04
+
 * COMPARATOR LOAD
 Vref_source ref_source 0 {vref}
 Rref ref_source vref 10k
@@ -33,6 +46,11 @@ Rfb fb_source vfb 40k
 Xcmp vl 0 vfb vref clk_cmp phi2 phi2b up upb comparator
 XLu up 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XLub upb 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* the clamp's decision shifter
+XSNU shiftub up 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=5.2 ps=5.2
+XSNUb shiftu upb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=5.2 ps=5.2
+XSPU shiftub shiftu shift shift sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.504 as=0.504 pd=2.04 ps=2.04
+XSPUb shiftu shiftub shift shift sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.252 as=0.252 pd=1.62 ps=1.62
 * start from a down decision, so that an up at the end shows the comparator working
 .ic v(xcmp.up_hold)=0 v(xcmp.copy)=0
 
@@ -81,8 +99,13 @@ echo "ivl_ua = $&ivl_ua"
 echo "ivl_load_ua = $&ivl_load_ua"
 echo "ivl_core_ua = $&ivl_core_ua"
 echo "up_end_v = $&up_end"
-echo "rating_case = regulation"
-shell PYTHONPATH={root} python3 -m letdown.ratings deck.sp clock_regulation.raw
+shell PYTHONPATH={root} python3 -c "from letdown.ratings import report; from letdown.measure import read_raw; waves = read_raw('clock_regulation.raw'); [(print('rating_case ' + chr(61) + ' regulation_' + cell.strip('.'), flush=True), report('deck.sp', waves, within=cell)) for cell in ('xgen.', 'xcmp.')]"
+
+* margins again at the row benches' time step, where trapezoidal ringing on fast
+* nodes shows as overshoot
+tran 1n 2.4u 0 5n
+write clock_regulation_rows.raw
+shell PYTHONPATH={root} python3 -c "from letdown.ratings import report; from letdown.measure import read_raw; waves = read_raw('clock_regulation_rows.raw'); [(print('rating_case ' + chr(61) + ' regulation_row_step_' + cell.strip('.'), flush=True), report('deck.sp', waves, within=cell)) for cell in ('xgen.', 'xcmp.')]"
 
 * START-UP SUPPLY
 * VL of 1.1 V is where the loop takes over at the lowest battery voltage, with vfb on
@@ -109,7 +132,9 @@ echo "low_strobe_delay_ns = $&low_strobe_delay_ns"
 echo "low_strobe_lead_ns = $&low_strobe_lead_ns"
 echo "low_ivl_ua = $&low_ivl_ua"
 echo "low_up_end_v = $&low_up_end"
-echo "rating_case = low_supply"
-shell PYTHONPATH={root} python3 -m letdown.ratings deck.sp clock_low.raw
+shell PYTHONPATH={root} python3 -c "from letdown.ratings import report; from letdown.measure import read_raw; waves = read_raw('clock_low.raw'); [(print('rating_case ' + chr(61) + ' low_supply_' + cell.strip('.'), flush=True), report('deck.sp', waves, within=cell)) for cell in ('xgen.', 'xcmp.')]"
+tran 1n 2.4u 0 5n
+write clock_low_rows.raw
+shell PYTHONPATH={root} python3 -c "from letdown.ratings import report; from letdown.measure import read_raw; waves = read_raw('clock_low_rows.raw'); [(print('rating_case ' + chr(61) + ' low_supply_row_step_' + cell.strip('.'), flush=True), report('deck.sp', waves, within=cell)) for cell in ('xgen.', 'xcmp.')]"
 .endc
 .end

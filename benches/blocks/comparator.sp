@@ -38,6 +38,23 @@ CUPB upb 0 20f
 CUPI up_ideal 0 20f
 CUPBI upb_ideal 0 20f
 
+* LEVEL-SHIFTER INPUTS
+* w=4 l=0.5 thick NMOS with drains swinging 0 to 4.5 V, as in the pump (phases) and the
+* clamp (decision), so their gate charge comes back on every edge
+VSHIFT shift 0 4.5
+XSN2 shift2b phi2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=5.2 ps=5.2
+XSN2B shift2 phi2b 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=5.2 ps=5.2
+XSP2 shift2b shift2 shift shift sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.252 as=0.252 pd=1.62 ps=1.62
+XSP2B shift2 shift2b shift shift sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.504 as=0.504 pd=2.04 ps=2.04
+XSNU shiftub up 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=5.2 ps=5.2
+XSNUB shiftu upb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=5.2 ps=5.2
+XSPU shiftub shiftu shift shift sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.504 as=0.504 pd=2.04 ps=2.04
+XSPUB shiftu shiftub shift shift sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.252 as=0.252 pd=1.62 ps=1.62
+XSNI shiftib up_ideal 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=5.2 ps=5.2
+XSNIB shifti upb_ideal 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=5.2 ps=5.2
+XSPI shiftib shifti shift shift sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.504 as=0.504 pd=2.04 ps=2.04
+XSPIB shifti shiftib shift shift sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.252 as=0.252 pd=1.62 ps=1.62
+
 .save v(supply) v(vl) v(vfb) v(vref) v(vfb_ideal) v(clk_cmp) v(up) v(up_ideal)
 + v(xcomparator.outa) v(xcomparator.outb)
 
@@ -99,6 +116,11 @@ set filetype=binary
 option reltol=3e-4
 tran 0.05n 3u 0 0.2n
 write comparator_block.raw
-shell PYTHONPATH={root} python3 -m letdown.ratings deck.sp comparator_block.raw
+shell PYTHONPATH={root} python3 -c "from letdown.ratings import report; from letdown.measure import read_raw; waves = read_raw('comparator_block.raw'); [(print('rating_case ' + chr(61) + ' ramp_' + cell.strip('.'), flush=True), report('deck.sp', waves, within=cell)) for cell in ('xcomparator.', 'xideal.', 'xclock.')]"
+
+* again at the row benches' time step, where trapezoidal ringing on fast nodes shows
+tran 1n 3u 0 5n
+write comparator_rows.raw
+shell PYTHONPATH={root} python3 -c "from letdown.ratings import report; from letdown.measure import read_raw; waves = read_raw('comparator_rows.raw'); [(print('rating_case ' + chr(61) + ' row_step_' + cell.strip('.'), flush=True), report('deck.sp', waves, within=cell)) for cell in ('xcomparator.', 'xideal.', 'xclock.')]"
 .endc
 .end

@@ -128,28 +128,33 @@ Cup up 0 20f
 Cupb upb 0 20f
 
 * BLOCKS
-* the sense sources give the clamp's load on VG and the pump's draw from vclamp
+* the sense sources give the clamp's load on VG, the pump's draw from vclamp and its own VIN current
 Vvg_sense vg vg_clamp 0
 Xclamp vgate 0 vg_clamp up upb nbias vclamp clamp
 Vpump_sense vclamp vclamp_pump 0
-Xpump vgate vg 0 vclamp_pump phi1 phi1b phi2 phi2b pump
+Vpump_supply vgate vpump_vin 0
+Xpump vpump_vin vg 0 vclamp_pump phi1 phi1b phi2 phi2b pump
 
-.options reltol=1e-4
+* gear, because trapezoidal integration stopped on a timestep too small at slow_cold
+.options reltol=1e-4 method=gear
 
 * SAVED NETS
 * every net of a rated device, for the margin readout
 .save v(bias_feed) v(cp_probe) v(nbias) v(phi2) v(phi2b) v(up) v(upb) v(vclamp) v(vclamp_pump)
-.save v(vg) v(vg_clamp) v(vgate) v(vl) v(vmain) v(vout) v(xclamp.da) v(xclamp.db)
-.save v(xclamp.dhold) v(xclamp.dm) v(xclamp.dnd1) v(xclamp.dnd2) v(xclamp.dnmid) v(xclamp.dt)
-.save v(xclamp.pb) v(xclamp.sd) v(xclamp.sdb) v(xclamp.su) v(xclamp.sub) v(xclamp.t1)
-.save v(xclamp.t2) v(xclamp.ua) v(xclamp.ub) v(xclamp.uhold) v(xclamp.upd1) v(xclamp.upd2)
-.save v(xclamp.upmid) v(xclamp.ut) v(xclamp.xu) v(xclamp.xub) v(xpump.a1) v(xpump.b1)
-.save v(xpump.b2) v(xpump.bot) v(xpump.c1) v(xpump.c2) v(xpump.c3) v(xpump.c4) v(xpump.c5)
-.save v(xpump.g3) v(xpump.hold) v(xpump.kick) v(xpump.lift) v(xpump.liftb) v(xpump.liftx)
-.save v(xpump.lor) v(xpump.q1) v(xpump.set) v(xpump.sn) v(xpump.snor) v(xpump.sp) v(xpump.t2n)
-.save v(xpump.t2p) v(xpump.top) v(xpump.vw) v(xpump.wgate) v(xpump.wn) v(xpump.wor) v(xpump.x2)
-.save v(xpump.x2b) v(xpump.xor)
-.save i(vgate) i(vvg_sense) i(vpump_sense)
+.save v(vg) v(vg_clamp) v(vgate) v(vl) v(vmain) v(vout) v(vpump_vin) v(xclamp.da) v(xclamp.db)
+.save v(xclamp.dhold) v(xclamp.dm) v(xclamp.dnd) v(xclamp.dnf) v(xclamp.dnmid) v(xclamp.dt)
+.save v(xclamp.pb) v(xclamp.sd) v(xclamp.sdb) v(xclamp.sdbg) v(xclamp.sdbi) v(xclamp.sdg)
+.save v(xclamp.sh) v(xclamp.shx) v(xclamp.sl) v(xclamp.su) v(xclamp.sub) v(xclamp.subg)
+.save v(xclamp.subi) v(xclamp.sug) v(xclamp.t1) v(xclamp.t2) v(xclamp.ua) v(xclamp.ub)
+.save v(xclamp.uhold) v(xclamp.upbg) v(xclamp.upd) v(xclamp.upf) v(xclamp.upg) v(xclamp.upmid)
+.save v(xclamp.ut) v(xclamp.xu) v(xclamp.xub) v(xclamp.xubg) v(xclamp.xug) v(xpump.a1)
+.save v(xpump.b1) v(xpump.b2) v(xpump.bh) v(xpump.bor) v(xpump.bot) v(xpump.c1) v(xpump.c2)
+.save v(xpump.c3) v(xpump.c4) v(xpump.c5) v(xpump.f2) v(xpump.f2b) v(xpump.g3) v(xpump.hold)
+.save v(xpump.ka) v(xpump.kd) v(xpump.kick) v(xpump.lift) v(xpump.liftb) v(xpump.liftx)
+.save v(xpump.lor) v(xpump.lx) v(xpump.q1) v(xpump.sb) v(xpump.set) v(xpump.sh) v(xpump.sl)
+.save v(xpump.sn) v(xpump.snor) v(xpump.sp) v(xpump.t2n) v(xpump.t2p) v(xpump.top) v(xpump.vw)
+.save v(xpump.wgate) v(xpump.wn) v(xpump.wor) v(xpump.x2) v(xpump.x2b) v(xpump.xor)
+.save i(vgate) i(vvg_sense) i(vpump_sense) i(vpump_supply)
 .save @m.xclamp.xula.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xula.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xclamp.xulb.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xulb.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xclamp.xup.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xup.msky130_fd_pr__pfet_g5v0d10v5[ibs]
@@ -159,18 +164,17 @@ Xpump vgate vg 0 vclamp_pump phi1 phi1b phi2 phi2b pump
 .save @m.xclamp.xdp.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xdp.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xclamp.xlp1.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp1.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xclamp.xlp2.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp2.msky130_fd_pr__pfet_g5v0d10v5[ibs]
-.save @m.xclamp.xlp3.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp3.msky130_fd_pr__pfet_g5v0d10v5[ibs]
-.save @m.xclamp.xlp4.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp4.msky130_fd_pr__pfet_g5v0d10v5[ibs]
-.save @m.xclamp.xlp5.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp5.msky130_fd_pr__pfet_g5v0d10v5[ibs]
-.save @m.xclamp.xlp6.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp6.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xclamp.xlk8.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlk8.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xclamp.xlp7.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp7.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xclamp.xlp8.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp8.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xclamp.xlp9.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp9.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xclamp.xlk11.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlk11.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xclamp.xlp10.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp10.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xclamp.xlp11.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp11.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xclamp.xlp12.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp12.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xclamp.xsup.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xsup.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xclamp.xsdp.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xsdp.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xbl.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xbl.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xpump.xp1.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp1.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xpump.xp2.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp2.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xpump.xp3.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp3.msky130_fd_pr__pfet_g5v0d10v5[ibs]
@@ -188,6 +192,8 @@ Xpump vgate vg 0 vclamp_pump phi1 phi1b phi2 phi2b pump
 .save @m.xpump.xp13.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp13.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xpump.xp14.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp14.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xpump.xp22.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp22.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xpka.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xpka.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xpkd.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xpkd.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xpump.xp26.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp26.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xpump.xp27.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp27.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xpump.xp16.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp16.msky130_fd_pr__pfet_g5v0d10v5[ibs]
@@ -199,6 +205,9 @@ Xpump vgate vg 0 vclamp_pump phi1 phi1b phi2 phi2b pump
 .save @m.xpump.xp23.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp23.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xpump.xp24.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp24.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xpump.xp25.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp25.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xplx.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xplx.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xpbh1.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xpbh1.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xpbh2.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xpbh2.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xpump.xb2.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xb2.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 
 .control
@@ -259,7 +268,7 @@ foreach device xclamp.xula xclamp.xulb xclamp.xup xclamp.xdbp xclamp.xdt xclamp.
     let i_well = i_junction
   end
 end
-foreach device xclamp.xdp xclamp.xlp1 xclamp.xlp2 xclamp.xlp3 xclamp.xlp4 xclamp.xlp5
+foreach device xclamp.xdp xclamp.xlp1 xclamp.xlp2 xclamp.xlk8 xclamp.xlp7 xclamp.xlp8
   let i_junction = vecmax(@m.{$device}.msky130_fd_pr__pfet_g5v0d10v5[ibd])
   if i_junction > i_well
     let i_well = i_junction
@@ -269,7 +278,7 @@ foreach device xclamp.xdp xclamp.xlp1 xclamp.xlp2 xclamp.xlp3 xclamp.xlp4 xclamp
     let i_well = i_junction
   end
 end
-foreach device xclamp.xlp6 xclamp.xlp7 xclamp.xlp8 xclamp.xlp9 xclamp.xlp10 xclamp.xlp11
+foreach device xclamp.xlp9 xclamp.xlk11 xclamp.xlp10 xclamp.xlp11 xclamp.xlp12 xclamp.xsup
   let i_junction = vecmax(@m.{$device}.msky130_fd_pr__pfet_g5v0d10v5[ibd])
   if i_junction > i_well
     let i_well = i_junction
@@ -279,7 +288,7 @@ foreach device xclamp.xlp6 xclamp.xlp7 xclamp.xlp8 xclamp.xlp9 xclamp.xlp10 xcla
     let i_well = i_junction
   end
 end
-foreach device xclamp.xlp12 xclamp.xsup xclamp.xsdp xpump.xp1 xpump.xp2 xpump.xp3
+foreach device xclamp.xsdp xpump.xbl xpump.xp1 xpump.xp2 xpump.xp3 xpump.xp4
   let i_junction = vecmax(@m.{$device}.msky130_fd_pr__pfet_g5v0d10v5[ibd])
   if i_junction > i_well
     let i_well = i_junction
@@ -289,7 +298,7 @@ foreach device xclamp.xlp12 xclamp.xsup xclamp.xsdp xpump.xp1 xpump.xp2 xpump.xp
     let i_well = i_junction
   end
 end
-foreach device xpump.xp4 xpump.xp5 xpump.xp6 xpump.xp7 xpump.xp8 xpump.xp9
+foreach device xpump.xp5 xpump.xp6 xpump.xp7 xpump.xp8 xpump.xp9 xpump.xp10
   let i_junction = vecmax(@m.{$device}.msky130_fd_pr__pfet_g5v0d10v5[ibd])
   if i_junction > i_well
     let i_well = i_junction
@@ -299,7 +308,7 @@ foreach device xpump.xp4 xpump.xp5 xpump.xp6 xpump.xp7 xpump.xp8 xpump.xp9
     let i_well = i_junction
   end
 end
-foreach device xpump.xp10 xpump.xp11 xpump.xp28 xpump.xp29 xpump.xp12 xpump.xp13
+foreach device xpump.xp11 xpump.xp28 xpump.xp29 xpump.xp12 xpump.xp13 xpump.xp14
   let i_junction = vecmax(@m.{$device}.msky130_fd_pr__pfet_g5v0d10v5[ibd])
   if i_junction > i_well
     let i_well = i_junction
@@ -309,7 +318,7 @@ foreach device xpump.xp10 xpump.xp11 xpump.xp28 xpump.xp29 xpump.xp12 xpump.xp13
     let i_well = i_junction
   end
 end
-foreach device xpump.xp14 xpump.xp22 xpump.xp26 xpump.xp27 xpump.xp16 xpump.xp17
+foreach device xpump.xp22 xpump.xpka xpump.xpkd xpump.xp26 xpump.xp27 xpump.xp16
   let i_junction = vecmax(@m.{$device}.msky130_fd_pr__pfet_g5v0d10v5[ibd])
   if i_junction > i_well
     let i_well = i_junction
@@ -319,7 +328,7 @@ foreach device xpump.xp14 xpump.xp22 xpump.xp26 xpump.xp27 xpump.xp16 xpump.xp17
     let i_well = i_junction
   end
 end
-foreach device xpump.xp18 xpump.xp19 xpump.xp20 xpump.xp21 xpump.xp23 xpump.xp24
+foreach device xpump.xp17 xpump.xp18 xpump.xp19 xpump.xp20 xpump.xp21 xpump.xp23
   let i_junction = vecmax(@m.{$device}.msky130_fd_pr__pfet_g5v0d10v5[ibd])
   if i_junction > i_well
     let i_well = i_junction
@@ -329,7 +338,7 @@ foreach device xpump.xp18 xpump.xp19 xpump.xp20 xpump.xp21 xpump.xp23 xpump.xp24
     let i_well = i_junction
   end
 end
-foreach device xpump.xp25 xpump.xb2
+foreach device xpump.xp24 xpump.xp25 xpump.xplx xpump.xpbh1 xpump.xpbh2 xpump.xb2
   let i_junction = vecmax(@m.{$device}.msky130_fd_pr__pfet_g5v0d10v5[ibd])
   if i_junction > i_well
     let i_well = i_junction
@@ -341,6 +350,7 @@ foreach device xpump.xp25 xpump.xb2
 end
 * CURRENTS
 meas tran ivin_all avg i(vgate) from=3u to=15u
+meas tran ivin_pump avg i(vpump_supply) from=3u to=15u
 meas tran ivin_held_up avg i(vgate) from=3u to=7u
 meas tran ivin_held_down avg i(vgate) from=7u to=11u
 meas tran ivin_alt avg i(vgate) from=11u to=15u
@@ -398,6 +408,7 @@ let ivin_ua = -1e6*tran1.ivin_all
 let ivin_up_ua = -1e6*tran1.ivin_held_up
 let ivin_down_ua = -1e6*tran1.ivin_held_down
 let ivin_alt_ua = -1e6*tran1.ivin_alt
+let ivin_pump_ua = -1e6*tran1.ivin_pump
 let ivg_clamp_na = 1e9*tran1.ivg_avg
 let iclamp_up_ua = 1e6*tran1.iclamp_up
 let iclamp_down_ua = 1e6*tran1.iclamp_down
@@ -407,6 +418,6 @@ print slew_up_mv_us slew_down_mv_us vclamp_up vclamp_down vclamp_up_lift vclamp_
 print vclamp_alt_up vclamp_alt_up_lift vclamp_alt_down vclamp_alt_down_lift
 print top_over_vg_mv well_over_top_mv well_over_vg_min_mv well_over_vg_max_mv mim_max_v
 print iclamp_up_ua iclamp_down_ua
-print i_well_na ivin_ua ivin_up_ua ivin_down_ua ivin_alt_ua ivg_clamp_na
+print i_well_na ivin_ua ivin_pump_ua ivin_up_ua ivin_down_ua ivin_alt_ua ivg_clamp_na
 .endc
 .end

@@ -59,20 +59,25 @@ Vvg_sense vg vg_clamp 0
 Xclamp vgate 0 vg_clamp up upb nbias vclamp clamp
 Xpump vgate vg 0 vclamp phi1 phi1b phi2 phi2b pump
 
-.options reltol=1e-4
+* gear, because trapezoidal integration stopped on a timestep too small at slow_cold
+.options reltol=1e-4 method=gear
 
 * SAVED NETS
 * every net of a rated device, for the margin readout
 .save v(bias_feed) v(nbias) v(phi2) v(phi2b) v(up) v(upb) v(vclamp) v(vg) v(vg_clamp) v(vgate)
 .save v(vl) v(vmain) v(vout) v(xclamp.da) v(xclamp.db) v(xclamp.dhold) v(xclamp.dm)
-.save v(xclamp.dnd1) v(xclamp.dnd2) v(xclamp.dnmid) v(xclamp.dt) v(xclamp.pb) v(xclamp.sd)
-.save v(xclamp.sdb) v(xclamp.su) v(xclamp.sub) v(xclamp.t1) v(xclamp.t2) v(xclamp.ua)
-.save v(xclamp.ub) v(xclamp.uhold) v(xclamp.upd1) v(xclamp.upd2) v(xclamp.upmid) v(xclamp.ut)
-.save v(xclamp.xu) v(xclamp.xub) v(xpump.a1) v(xpump.b1) v(xpump.b2) v(xpump.bot) v(xpump.c1)
-.save v(xpump.c2) v(xpump.c3) v(xpump.c4) v(xpump.c5) v(xpump.g3) v(xpump.hold) v(xpump.kick)
-.save v(xpump.lift) v(xpump.liftb) v(xpump.liftx) v(xpump.lor) v(xpump.q1) v(xpump.set)
-.save v(xpump.sn) v(xpump.snor) v(xpump.sp) v(xpump.t2n) v(xpump.t2p) v(xpump.top) v(xpump.vw)
-.save v(xpump.wgate) v(xpump.wn) v(xpump.wor) v(xpump.x2) v(xpump.x2b) v(xpump.xor)
+.save v(xclamp.dnd) v(xclamp.dnf) v(xclamp.dnmid) v(xclamp.dt) v(xclamp.pb) v(xclamp.sd)
+.save v(xclamp.sdb) v(xclamp.sdbg) v(xclamp.sdbi) v(xclamp.sdg) v(xclamp.sh) v(xclamp.shx)
+.save v(xclamp.sl) v(xclamp.su) v(xclamp.sub) v(xclamp.subg) v(xclamp.subi) v(xclamp.sug)
+.save v(xclamp.t1) v(xclamp.t2) v(xclamp.ua) v(xclamp.ub) v(xclamp.uhold) v(xclamp.upbg)
+.save v(xclamp.upd) v(xclamp.upf) v(xclamp.upg) v(xclamp.upmid) v(xclamp.ut) v(xclamp.xu)
+.save v(xclamp.xub) v(xclamp.xubg) v(xclamp.xug) v(xpump.a1) v(xpump.b1) v(xpump.b2)
+.save v(xpump.bh) v(xpump.bor) v(xpump.bot) v(xpump.c1) v(xpump.c2) v(xpump.c3) v(xpump.c4)
+.save v(xpump.c5) v(xpump.f2) v(xpump.f2b) v(xpump.g3) v(xpump.hold) v(xpump.ka) v(xpump.kd)
+.save v(xpump.kick) v(xpump.lift) v(xpump.liftb) v(xpump.liftx) v(xpump.lor) v(xpump.lx)
+.save v(xpump.q1) v(xpump.sb) v(xpump.set) v(xpump.sh) v(xpump.sl) v(xpump.sn) v(xpump.snor)
+.save v(xpump.sp) v(xpump.t2n) v(xpump.t2p) v(xpump.top) v(xpump.vw) v(xpump.wgate) v(xpump.wn)
+.save v(xpump.wor) v(xpump.x2) v(xpump.x2b) v(xpump.xor)
 .save @m.xclamp.xula.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xula.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xclamp.xulb.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xulb.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xclamp.xup.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xup.msky130_fd_pr__pfet_g5v0d10v5[ibs]
@@ -82,18 +87,17 @@ Xpump vgate vg 0 vclamp phi1 phi1b phi2 phi2b pump
 .save @m.xclamp.xdp.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xdp.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xclamp.xlp1.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp1.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xclamp.xlp2.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp2.msky130_fd_pr__pfet_g5v0d10v5[ibs]
-.save @m.xclamp.xlp3.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp3.msky130_fd_pr__pfet_g5v0d10v5[ibs]
-.save @m.xclamp.xlp4.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp4.msky130_fd_pr__pfet_g5v0d10v5[ibs]
-.save @m.xclamp.xlp5.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp5.msky130_fd_pr__pfet_g5v0d10v5[ibs]
-.save @m.xclamp.xlp6.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp6.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xclamp.xlk8.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlk8.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xclamp.xlp7.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp7.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xclamp.xlp8.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp8.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xclamp.xlp9.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp9.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xclamp.xlk11.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlk11.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xclamp.xlp10.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp10.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xclamp.xlp11.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp11.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xclamp.xlp12.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xlp12.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xclamp.xsup.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xsup.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xclamp.xsdp.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xsdp.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xbl.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xbl.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xpump.xp1.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp1.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xpump.xp2.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp2.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xpump.xp3.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp3.msky130_fd_pr__pfet_g5v0d10v5[ibs]
@@ -111,6 +115,8 @@ Xpump vgate vg 0 vclamp phi1 phi1b phi2 phi2b pump
 .save @m.xpump.xp13.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp13.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xpump.xp14.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp14.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xpump.xp22.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp22.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xpka.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xpka.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xpkd.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xpkd.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xpump.xp26.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp26.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xpump.xp27.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp27.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xpump.xp16.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp16.msky130_fd_pr__pfet_g5v0d10v5[ibs]
@@ -122,6 +128,9 @@ Xpump vgate vg 0 vclamp phi1 phi1b phi2 phi2b pump
 .save @m.xpump.xp23.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp23.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xpump.xp24.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp24.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xpump.xp25.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp25.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xplx.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xplx.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xpbh1.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xpbh1.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xpbh2.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xpbh2.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xpump.xb2.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xb2.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 
 .control
@@ -152,7 +161,7 @@ foreach device xclamp.xula xclamp.xulb xclamp.xup xclamp.xdbp xclamp.xdt xclamp.
     let i_well = i_junction
   end
 end
-foreach device xclamp.xdp xclamp.xlp1 xclamp.xlp2 xclamp.xlp3 xclamp.xlp4 xclamp.xlp5
+foreach device xclamp.xdp xclamp.xlp1 xclamp.xlp2 xclamp.xlk8 xclamp.xlp7 xclamp.xlp8
   let i_junction = vecmax(@m.{$device}.msky130_fd_pr__pfet_g5v0d10v5[ibd])
   if i_junction > i_well
     let i_well = i_junction
@@ -162,7 +171,7 @@ foreach device xclamp.xdp xclamp.xlp1 xclamp.xlp2 xclamp.xlp3 xclamp.xlp4 xclamp
     let i_well = i_junction
   end
 end
-foreach device xclamp.xlp6 xclamp.xlp7 xclamp.xlp8 xclamp.xlp9 xclamp.xlp10 xclamp.xlp11
+foreach device xclamp.xlp9 xclamp.xlk11 xclamp.xlp10 xclamp.xlp11 xclamp.xlp12 xclamp.xsup
   let i_junction = vecmax(@m.{$device}.msky130_fd_pr__pfet_g5v0d10v5[ibd])
   if i_junction > i_well
     let i_well = i_junction
@@ -172,7 +181,7 @@ foreach device xclamp.xlp6 xclamp.xlp7 xclamp.xlp8 xclamp.xlp9 xclamp.xlp10 xcla
     let i_well = i_junction
   end
 end
-foreach device xclamp.xlp12 xclamp.xsup xclamp.xsdp xpump.xp1 xpump.xp2 xpump.xp3
+foreach device xclamp.xsdp xpump.xbl xpump.xp1 xpump.xp2 xpump.xp3 xpump.xp4
   let i_junction = vecmax(@m.{$device}.msky130_fd_pr__pfet_g5v0d10v5[ibd])
   if i_junction > i_well
     let i_well = i_junction
@@ -182,7 +191,7 @@ foreach device xclamp.xlp12 xclamp.xsup xclamp.xsdp xpump.xp1 xpump.xp2 xpump.xp
     let i_well = i_junction
   end
 end
-foreach device xpump.xp4 xpump.xp5 xpump.xp6 xpump.xp7 xpump.xp8 xpump.xp9
+foreach device xpump.xp5 xpump.xp6 xpump.xp7 xpump.xp8 xpump.xp9 xpump.xp10
   let i_junction = vecmax(@m.{$device}.msky130_fd_pr__pfet_g5v0d10v5[ibd])
   if i_junction > i_well
     let i_well = i_junction
@@ -192,7 +201,7 @@ foreach device xpump.xp4 xpump.xp5 xpump.xp6 xpump.xp7 xpump.xp8 xpump.xp9
     let i_well = i_junction
   end
 end
-foreach device xpump.xp10 xpump.xp11 xpump.xp28 xpump.xp29 xpump.xp12 xpump.xp13
+foreach device xpump.xp11 xpump.xp28 xpump.xp29 xpump.xp12 xpump.xp13 xpump.xp14
   let i_junction = vecmax(@m.{$device}.msky130_fd_pr__pfet_g5v0d10v5[ibd])
   if i_junction > i_well
     let i_well = i_junction
@@ -202,7 +211,7 @@ foreach device xpump.xp10 xpump.xp11 xpump.xp28 xpump.xp29 xpump.xp12 xpump.xp13
     let i_well = i_junction
   end
 end
-foreach device xpump.xp14 xpump.xp22 xpump.xp26 xpump.xp27 xpump.xp16 xpump.xp17
+foreach device xpump.xp22 xpump.xpka xpump.xpkd xpump.xp26 xpump.xp27 xpump.xp16
   let i_junction = vecmax(@m.{$device}.msky130_fd_pr__pfet_g5v0d10v5[ibd])
   if i_junction > i_well
     let i_well = i_junction
@@ -212,7 +221,7 @@ foreach device xpump.xp14 xpump.xp22 xpump.xp26 xpump.xp27 xpump.xp16 xpump.xp17
     let i_well = i_junction
   end
 end
-foreach device xpump.xp18 xpump.xp19 xpump.xp20 xpump.xp21 xpump.xp23 xpump.xp24
+foreach device xpump.xp17 xpump.xp18 xpump.xp19 xpump.xp20 xpump.xp21 xpump.xp23
   let i_junction = vecmax(@m.{$device}.msky130_fd_pr__pfet_g5v0d10v5[ibd])
   if i_junction > i_well
     let i_well = i_junction
@@ -222,7 +231,7 @@ foreach device xpump.xp18 xpump.xp19 xpump.xp20 xpump.xp21 xpump.xp23 xpump.xp24
     let i_well = i_junction
   end
 end
-foreach device xpump.xp25 xpump.xb2
+foreach device xpump.xp24 xpump.xp25 xpump.xplx xpump.xpbh1 xpump.xpbh2 xpump.xb2
   let i_junction = vecmax(@m.{$device}.msky130_fd_pr__pfet_g5v0d10v5[ibd])
   if i_junction > i_well
     let i_well = i_junction
