@@ -235,12 +235,22 @@ def report(deck, waves, worst=5, within="", start=None):
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: python3 -m letdown.ratings DECK RAW", file=sys.stderr)
-        return 2
+    import argparse
     from letdown.measure import read_raw
+    parser = argparse.ArgumentParser(prog="python3 -m letdown.ratings")
+    parser.add_argument("deck")
+    parser.add_argument("raw")
+    parser.add_argument("--case", help="label printed as rating_case, with each cell's name added")
+    parser.add_argument("--within", action="append", default=[], help="rate one cell's devices (repeatable)")
+    parser.add_argument("--start", type=float, help="rate from this time on, in seconds")
+    args = parser.parse_args(argv[1:])
     try:
-        report(Path(argv[1]), read_raw(argv[2]))
+        waves = read_raw(args.raw)
+        for cell in args.within or [""]:
+            if args.case:
+                label = f"{args.case}_{cell.strip('.')}" if cell else args.case
+                print(f"rating_case = {label}", flush=True)
+            report(Path(args.deck), waves, within=cell, start=args.start)
     except WaveformError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -132,3 +132,12 @@ def test_report_counts_and_orders_the_worst(tmp_path, capsys):
     assert "devices_below_10mv = 2" in out
     assert "devices_below_100mv = 1" in out
     assert out.index("xb (bd forward)") < out.index("xa (bd forward)")
+
+
+def test_command_line_labels_each_cell(monkeypatch, capsys):
+    import letdown.measure
+    monkeypatch.setattr(letdown.measure, "read_raw", lambda path: waves([1.0, 2.1], [1.0, 1.0], [1.0, 1.0]))
+    assert ratings.main(["ratings", str(CASE), "unused.raw", "--case", "ramp", "--within", "xdut.xp.", "--within", "xdut.xh"]) == 0
+    out = capsys.readouterr().out
+    assert "rating_case = ramp_xdut.xp" in out and "rating_case = ramp_xdut.xh" in out
+    assert out.index("ramp_xdut.xp") < out.index("margin_v = ") < out.index("ramp_xdut.xh")

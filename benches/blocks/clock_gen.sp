@@ -99,13 +99,13 @@ echo "ivl_ua = $&ivl_ua"
 echo "ivl_load_ua = $&ivl_load_ua"
 echo "ivl_core_ua = $&ivl_core_ua"
 echo "up_end_v = $&up_end"
-shell PYTHONPATH={root} python3 -c "from letdown.ratings import report; from letdown.measure import read_raw; waves = read_raw('clock_regulation.raw'); [(print('rating_case ' + chr(61) + ' regulation_' + cell.strip('.'), flush=True), report('deck.sp', waves, within=cell)) for cell in ('xgen.', 'xcmp.')]"
+shell PYTHONPATH={root} python3 -m letdown.ratings deck.sp clock_regulation.raw --case regulation --within xgen. --within xcmp.
 
 * margins again at the row benches' time step, where trapezoidal ringing on fast
 * nodes shows as overshoot
 tran 1n 2.4u 0 5n
 write clock_regulation_rows.raw
-shell PYTHONPATH={root} python3 -c "from letdown.ratings import report; from letdown.measure import read_raw; waves = read_raw('clock_regulation_rows.raw'); [(print('rating_case ' + chr(61) + ' regulation_row_step_' + cell.strip('.'), flush=True), report('deck.sp', waves, within=cell)) for cell in ('xgen.', 'xcmp.')]"
+shell PYTHONPATH={root} python3 -m letdown.ratings deck.sp clock_regulation_rows.raw --case regulation_row_step --within xgen. --within xcmp.
 
 * START-UP SUPPLY
 * VL of 1.1 V is where the loop takes over at the lowest battery voltage, with vfb on
@@ -132,9 +132,9 @@ echo "low_strobe_delay_ns = $&low_strobe_delay_ns"
 echo "low_strobe_lead_ns = $&low_strobe_lead_ns"
 echo "low_ivl_ua = $&low_ivl_ua"
 echo "low_up_end_v = $&low_up_end"
-shell PYTHONPATH={root} python3 -c "from letdown.ratings import report; from letdown.measure import read_raw; waves = read_raw('clock_low.raw'); [(print('rating_case ' + chr(61) + ' low_supply_' + cell.strip('.'), flush=True), report('deck.sp', waves, within=cell)) for cell in ('xgen.', 'xcmp.')]"
+shell PYTHONPATH={root} python3 -m letdown.ratings deck.sp clock_low.raw --case low_supply --within xgen. --within xcmp.
 tran 1n 2.4u 0 5n
 write clock_low_rows.raw
-shell PYTHONPATH={root} python3 -c "from letdown.ratings import report; from letdown.measure import read_raw; waves = read_raw('clock_low_rows.raw'); [(print('rating_case ' + chr(61) + ' low_supply_row_step_' + cell.strip('.'), flush=True), report('deck.sp', waves, within=cell)) for cell in ('xgen.', 'xcmp.')]"
+shell PYTHONPATH={root} python3 -m letdown.ratings deck.sp clock_low_rows.raw --case low_supply_row_step --within xgen. --within xcmp.
 .endc
 .end

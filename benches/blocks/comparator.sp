@@ -116,11 +116,11 @@ set filetype=binary
 option reltol=3e-4
 tran 0.05n 3u 0 0.2n
 write comparator_block.raw
-shell PYTHONPATH={root} python3 -c "from letdown.ratings import report; from letdown.measure import read_raw; waves = read_raw('comparator_block.raw'); [(print('rating_case ' + chr(61) + ' ramp_' + cell.strip('.'), flush=True), report('deck.sp', waves, within=cell)) for cell in ('xcomparator.', 'xideal.', 'xclock.')]"
+shell PYTHONPATH={root} python3 -m letdown.ratings deck.sp comparator_block.raw --case ramp --within xcomparator. --within xideal. --within xclock.
 
 * again at the row benches' time step, where trapezoidal ringing on fast nodes shows
 tran 1n 3u 0 5n
 write comparator_rows.raw
-shell PYTHONPATH={root} python3 -c "from letdown.ratings import report; from letdown.measure import read_raw; waves = read_raw('comparator_rows.raw'); [(print('rating_case ' + chr(61) + ' row_step_' + cell.strip('.'), flush=True), report('deck.sp', waves, within=cell)) for cell in ('xcomparator.', 'xideal.', 'xclock.')]"
+shell PYTHONPATH={root} python3 -m letdown.ratings deck.sp comparator_rows.raw --case row_step --within xcomparator. --within xideal. --within xclock.
 .endc
 .end

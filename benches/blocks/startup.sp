@@ -146,6 +146,6 @@ echo "i_vin_after_ua = $&i_after_ua"
 shell PYTHONPATH={root} python3 -m letdown.ratings deck.sp startup_block.raw
 
 * released and idle from 50 us, with VL rippling (xd) and on the follower core (xs)
-shell PYTHONPATH={root} python3 -c "from letdown.ratings import report; from letdown.measure import read_raw; waves = read_raw('startup_block.raw'); [(print('rating_case ' + chr(61) + ' idle_' + cell.strip('.'), flush=True), report('deck.sp', waves, within=cell, start=50e-6)) for cell in ('xd.', 'xs.')]"
+shell PYTHONPATH={root} python3 -m letdown.ratings deck.sp startup_block.raw --case idle --within xd. --within xs. --start 50e-6
 .endc
 .end
