@@ -8,7 +8,7 @@ ibg vout 0 dc 100u
 .control
 set num_threads=1
 save v(vout) v(xdut.vg) v(xdut.vl) v(xdut.up) i(vin)
-tran 1n 18u 0 5n
+tran 1n 20u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata static.dat v(vout) v(xdut.vg) v(xdut.vl) v(xdut.up) i(vin)

@@ -298,3 +298,7 @@ Not run
   every corner and crossing, but each run simulates 1.08 ms of the whole circuit and would take about
   two hours, so it was not run on 2026-12-22. The startup block bench on the follower core (no loop)
   ran the 1 ms ramp at tt, slow_cold and fast_hot: the startup released at VL 1.49, 1.59 and 1.38 V.
+  One whole-circuit run was made afterwards at tt alone, on the circuit before the soft rails
+  (``signoff sim benches/crossings/crossings.toml startup_1ms --corner tt --out build/crossings/ramp_tt``,
+  2026-12-22, about 52 minutes): the rail settled in its window at 702.75 us from the ramp's start,
+  against 1080 us, with VG at 3.0116 V and VL at 1.8265 V. The other corners and crossings were not run.

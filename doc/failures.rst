@@ -38,6 +38,12 @@ Loop and benches
   at the first cut's XR2 in the first microsecond, while the preset held VG from the operating point.
   Fix: the event benches read margins from the settled window on (4 us), and only for the regulator's
   own devices. Start-up from every node at 0 stays the bench for margins at power-up.
+- **Planted divider fault refused as still slewing (fast_hot, 2.7 V).** The faulted loop has about
+  0.11 V of VG to climb at about 9.3 mV/us, and its first reversal came at 13.0 us, inside the
+  1 us that the check keeps before the 14 us window, so the run gave no figure and the fault was not
+  caught (clean-clone CI run of 2026-12-22 on the soft-rail circuit). The VG slope was the same as on
+  the circuit before it (9.8 mV/us); that run had passed on a single early reversal at 8.4 us. Fix:
+  the static bench settles for 16 us before its 4 us window.
 
 Comparator and clock
 --------------------
@@ -163,6 +169,20 @@ Pump and clamp
   short of gate drive. Fix: shifter and liftb on a stiffer third rail sb, the lift PMOS 4 um, and a
   block bench with 1.45 V phases and VG at its post-release value (benches/blocks/pump_low.sp).
 - **Timestep too small at slow_cold in the pump benches.** Fix: gear integration there.
+- **Bottom plate below vss in start-up.** The wide top-plate pair closed at a fixed delay while the
+  top plate was still 0.8 V above a collapsed vclamp, and the rest of the swing pushed the bottom
+  plate to -0.26 to -0.33 V. Fix: XB1H, 6 um, connects the bottom plate to vclamp from the end of phi2
+  until the lift, and the narrow top-plate pair is stronger (0.84 um). Widening XB1 instead raised the
+  top plate above its well during the lift, so the lift path stays narrow.
+- **Slower c1 broke the change of decision.** Delaying the wide pair further by a slower c1 left the
+  top plate on the old level after a reversal. Reverted.
+- **Shifter drains 92 and 43 mV below sb.** The 0.2 ns phi2b edges reached the 8 um pull-downs and
+  coupled through Cgd faster than the keepers hold. Fix: about 2 ns of RC (30 kOhm and 50 fF) from
+  the phases to the pull-down gates (nets f2 and f2b).
+- **kd below vss at the start of phi2.** wn fell and pulled kd through XP24. Fix: a wider XNKD and a
+  larger XCKD.
+- **liftb below sb** when the clamp dropped vclamp in phi2, through the gate charge of XB2. Fix: XN20
+  1.26 um.
 
 Follower core layout
 --------------------
@@ -221,6 +241,15 @@ Startup and bias
   VG dip coupled into it by 0.1 to 0.3 mV. Fix: a trickle of 0.5 to 1.7 uA from VIN holds sl 5 to
   17 mV above vss, with 20 fF on the trickle's middle node, which otherwise rose 0.37 mV above VIN
   at the start of the ramp.
+- **RC drive nodes above VIN in the VIN step (open).** The startup's control nets that idle at VIN
+  (stage_a_n to stage_e_n, run_n, bias_off, vg_near, vin_low, vl_good) hold their 0.5 pF to vss, so
+  when VIN falls by 1.8 V in 1 us each discharges through its 2 MOhm into the driver's drain, which
+  is then 0.35 V above VIN at XTAP (VIN step bench, every corner, CI run of 2026-12-22). Tried:
+  those capacitors returned to VIN. The VIN step at tt, 4.5 V, went to -63 mV (stage_a_n still
+  0.12 V above VIN through XP2's gate capacitance to its well), but the nodes then powered up high,
+  and in start-up at tt, 3.6 V, VG ran 0.235 V forward into the blocking switch's well and the rail
+  settled at 27.3 us instead of 19.6 us. Reverted; the fix still needs a power-up state for those
+  nodes that matches the sequence.
 - **x1 above VIN when the bias stopped.** Fix: XPPB l=4 and 3 pF from pb to VIN, which also cut the
   re-arm kick on pb from 9 to 17 mV to about 1 mV. Doubling XPK instead raised the start-up peak
   current from 552 to 829 uA and was reverted.
@@ -228,7 +257,7 @@ Startup and bias
 Device ratings
 --------------
 
-The rating rows are still missed after three rounds of mends, each judged by the start-up bench with
+The rating rows are still missed after four rounds of mends, each judged by the start-up bench with
 margins read to the simulator's resolution:
 
 - **First cut:** -1.15 to -1.26 V at 4.5 V, 152 of 223 devices below zero (CI run of 2026-12-21,
@@ -238,10 +267,23 @@ margins read to the simulator's resolution:
   -0.72 V at slow_cold, 159 to 162 of 317 to 327 devices below zero.
 - **Stack keepers:** a keeper on every series-stack node of the pump and clamp. -0.27 to -0.38 V
   over every corner and VIN, 159 to 177 of 333 devices below zero (CI run of 2026-12-22).
+- **Soft rails:** the VIN-domain logic of the pump and clamp between soft rails, RC-slowed phases
+  into the shifters, node caps on the fast thin-oxide nodes, the startup's trickle (the entries under
+  Pump and clamp, Comparator and clock and Startup and bias). Start-up: -0.07 to -0.18 V at every
+  corner and VIN but one, and -0.49 V at tt, 3.6 V, with 20 to 29 of 389 devices below zero and at most
+  3 by more than 100 mV. Load step: -1.4 mV to -66 mV with 2 to 5 devices below zero. VIN step: -0.35 V,
+  17 to 25 devices (clean-clone CI run of 2026-12-22 on that circuit).
 
-What is left is switching over- and undershoot. An inverter's output is kicked past its rail through
-its own Cgd and the next stage's Miller charge while its input edge outruns the device that holds it.
-A plain chain of thick-oxide inverters with 1 ns edges at slow_cold, 2.7 V, overshot its rails by 15
-to 160 mV in a block run, and the margin allows about 1 mV at a 1.8 V rail. Closing the rows needs
-every fast node's edge slowed below its holder's response, which we have not done for the pump's
-level shifters and bottom-plate switches, the comparator's outputs and the clock_gen phase drivers.
+After the soft rails, what is left is the pump's top plate above its well (XT1W and XT3, the well
+vw behind XW) in start-up, while VIN is still low and vclamp sits above VG, and in steady state by a
+few to 66 mV at VIN 2.7 V; the first clock edges after the startup (2 to 78 mV on the pump's lift and
+pair gates); the comparator's output PMOS in start-up; and, in the VIN step, the startup's RC drive
+nodes, which a falling VIN left above it.
+
+Before the soft rails, what was left was switching over- and undershoot. An inverter's output is
+kicked past its rail through its own Cgd and the next stage's Miller charge while its input edge
+outruns the device that holds it. A plain chain of thick-oxide inverters with 1 ns edges at
+slow_cold, 2.7 V, overshot its rails by 15 to 160 mV in a block run, and the margin allows about 1 mV
+at a 1.8 V rail. The soft rails answer this in the pump and clamp by keeping every logic drain
+inside its substrate and well by more than its kick, and the node caps answer it in clock_gen and
+the comparator.

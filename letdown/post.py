@@ -15,7 +15,7 @@ WINDOW_LOW, WINDOW_HIGH = 1.62, 1.98
 # seconds; must agree with the decks under benches/
 SETTLE_START, SETTLE_STOP = 4e-6, 6e-6
 # static settles longer, so that a divider one segment off (0.1 V of VG to slew) still settles
-STATIC_START, STATIC_STOP = 14e-6, 18e-6
+STATIC_START, STATIC_STOP = 16e-6, 20e-6
 LEAST_SETTLING = 1e-6
 BURST_STOP = 9e-6
 LOAD_READ_START, LOAD_READ_STOP = 11e-6, 13e-6

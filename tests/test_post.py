@@ -5,7 +5,7 @@ from letdown import post
 
 
 def write_static(folder, slewing=False):
-    time = np.linspace(0, 18e-6, 36001)
+    time = np.linspace(0, post.STATIC_STOP, round(post.STATIC_STOP / 0.5e-9) + 1)
     period = 200e-9
     if slewing:
         up = np.full_like(time, 1.8)
