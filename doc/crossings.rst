@@ -44,6 +44,10 @@ the start-up bench at 2.7 and 3.6 V. The figures below come from ``make crossing
 specification sets at one corner (iq at typical, vout_10ma at slow_cold) are printed at every
 crossing as well, for information.
 
+These runs were made on the circuit before the pump's and clamp's logic moved onto soft rails
+(doc/failures.rst, Pump and clamp), and have not been repeated on the present circuit. Its figures
+at the three CI corners are in the README.
+
 Row benches
 -----------
 

@@ -10,8 +10,9 @@ In the first table, unless a row names another run, the figures come from the fi
 ``signoff run signoff/letdown_rail.toml`` as ``.ci/run`` ran it on a clean clone on 2026-12-21
 (build/signoff/letdown_rail/spec), and from the block benches run with ``make blocks``
 (build/blocks) on the same day. The second table's figures marked CI come from the clean-clone
-``.ci/run`` of 2026-12-22, in which every row simulated the follower core as its merged extraction,
-and its block-bench figures from the block benches run the same day.
+``.ci/run`` of 2026-12-22 on the circuit with the soft rails (the last of that day), in which every
+row simulated the follower core as its merged extraction, and its block-bench figures from the
+block benches run the same day.
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +89,7 @@ and its block-bench figures from the block benches run the same day.
        measurement refuses a window in which the loop still slews.
      - First cut: static at every corner and mismatch sample gave the first reversal at 1.2 to
        2.4 us, before the 14 us window; burst, dc_load and rejection 1.2 to 1.8 us, before their
-       windows from 4 us and 6 us. Now: every row bench of the CI run of 2026-12-22 gave its first reversal at 1.2 to 2.2 us.
+       windows from 4 us and 6 us. Now: every row bench of the CI run of 2026-12-22 gave its first reversal at 1.2 to 2.4 us; static now settles for 16 us before its window (doc/failures.rst, Loop and benches).
    * - R10
      - A decision that reaches vclamp while phi2 still drives the bottom plate moves up to two steps.
      - moderate
@@ -144,12 +145,17 @@ top of this page.
        the comparator, and some 100 more by under 0.1 V.
      - serious
      - Keepers on every series-stack node, a cross-coupled hold latch in the comparator, the clock
-       pin through a poly divider into a thin inverter, level shifters with cross-coupled keepers
-       and neutralising MIM, RC-filtered control nets in the startup. margin_v reads each terminal
-       to reltol times its magnitude plus vntol and prints the counts and the worst five.
-     - rating row (CI): -0.305 to -0.363 V over the three corners (first cut -1.15 to -1.26 V), 165 to 177 of 333 rated devices below zero, worst the pump's phase level-shifter drains and bottom-plate switches. *Open.* What is left is switching over- and undershoot past a
-       rail at inverter outputs, level-shifter drains and latch nodes, which a margin read to about
-       1 mV at a 1.8 V rail does not allow.
+       pin through a poly divider into a thin inverter, level shifters with cross-coupled keepers,
+       RC-filtered control nets in the startup; then the pump's and clamp's VIN-domain logic
+       between soft rails (sl above vss, sh below VIN) with the substrate and wells on the true
+       rails, RC-slowed phases into the pump's shifter, and 20 fF node caps on the fast nodes of
+       clock_gen and the comparator. margin_v reads each terminal to reltol times its magnitude
+       plus vntol and prints the counts and the worst five.
+     - rating row (CI): -0.078 to -0.183 V over the three corners (first cut -1.15 to -1.26 V, before
+       the soft rails -0.305 to -0.363 V), 20 to 29 of 389 rated devices below zero, at most 3 by
+       more than 100 mV. *Open.* What is left is the pump's top plate above its well in start-up
+       (XT1W, XT1, XT3), the comparator's output PMOS in start-up and the first clock edges on the
+       pump's logic, by 2 to 180 mV.
    * - R14
      - The pump's top plate rises 0.21 to 0.29 V above its VG well on every lift.
      - serious
@@ -163,23 +169,30 @@ top of this page.
        still reach -0.125 to -0.155 V there, on level-shifter drains and stack nodes. startup_low
        (CI): 37.3 to 62.7 us over the three corners (first cut 38.7 to 71.9 us) against 80 us; the 60 us aim is missed at slow_cold.
        *Open* at two crossings: in start-up at slow_hot and fast_passive_high, 3.6 V, the top
-       plate's switches sit 0.63 to 0.67 V above their well (``make crossings``, doc/crossings.rst).
+       plate's switches sit 0.63 to 0.67 V above their well (``make crossings``, doc/crossings.rst,
+       run before the soft rails). With the soft rails (CI): startup_low 36.5 to 77.6 us, still
+       inside 80 us; in start-up the top plate rises above its well by up to 0.18 V at slow_cold and
+       by 0.49 V once at tt, 3.6 V, where the clamp first moves vclamp from its down to its up level
+       during a lift; in the load step it sits 1.4 to 66 mV above its well at VIN 2.7 V.
    * - R15
      - The startup's well selector floats while VIN and VG are within about 1.1 V, so VG and node x
        sit 0.4 to 0.55 V forward into it at 2.7 and 3.6 V.
      - serious
      - The well follows the source node while the startup charges and VG once it is off, switched
        by the startup's own sequence, so it has no dead zone.
-     - Own rows rating_low and rating_mid (CI): -0.332 to -0.381 V and -0.275 to -0.357 V. *Open*, on other
-       blocks: the startup's own devices are within 6.3 mV of their ratings in the whole-circuit
-       start-up runs at slow_cold. VIN step rows (CI): VOUT 1.7803 to 1.8552 V, margin -0.350 to -0.379 V.
+     - Own rows rating_low and rating_mid (CI): -0.093 to -0.176 V and -0.073 to -0.489 V (before
+       the soft rails -0.332 to -0.381 V and -0.275 to -0.357 V). *Open*, on other blocks: in these
+       start-up runs the worst five devices are the pump's and the comparator's, not the startup's.
+       VIN step rows (CI): VOUT 1.7923 to 1.8625 V, margin -0.346 to -0.354 V, worst the startup's
+       RC drive nodes (XTAP, XIDP), which a falling VIN leaves above it (doc/failures.rst, Startup
+       and bias).
    * - R16
      - The gate preset follows temperature alone, so at fast_cold and slow_hot the burst bench's
        loop is still slewing at its window.
      - moderate
      - The preset is the gate of a bench copy of one replica finger at the replica's current and
        source level. The crossings run from benches/crossings/crossings.toml, outside signoff/.
-     - ``make crossings`` of 2026-12-22 (doc/crossings.rst): the first decision reversal comes at 1.2 to 2.4 us at
+     - ``make crossings`` of 2026-12-22, on the circuit before the soft rails (doc/crossings.rst): the first decision reversal comes at 1.2 to 2.4 us at
        every crossing and VIN, before every window.
    * - R17
      - Magic's extraction has one instance per finger, about 1,600 devices, which takes a start-up
@@ -203,13 +216,15 @@ top of this page.
      - Start-up at VIN 2.7 V reaches the window at 71.9 us at slow_cold against 80 us.
      - moderate
      - startup_low rerun after every change to the pump or startup; aim under 60 us.
-     - startup_low (CI): 37.3 to 62.7 us over the three corners (first cut 38.7 to 71.9 us) against 80 us; the 60 us aim is missed at slow_cold.
+     - startup_low (CI): 36.5 to 77.6 us over the three corners (before the soft rails 37.3 to
+       62.7 us, first cut 38.7 to 71.9 us) against 80 us; the 60 us aim is missed at slow_cold.
    * - R20
      - With a 100 us ramp the startup releases at VL near 0.98 V and never re-arms; slower ramps
        leave the rail near 0.74 V.
      - serious
      - Charging depends on levels alone: while VL is below about 1.6 V (re-armed below about
        1.0 V), VG more than 0.13 V below VIN and VIN above about 2 V; no latch.
-     - Own row startup_slow_ramp (CI): 81.4 to 91.9 us from the ramp's start against 180 us. Startup block bench on the follower core with
+     - Own row startup_slow_ramp (CI): 81.5 to 90.9 us from the ramp's start against 180 us. Startup block bench on the follower core with
        a 1 ms ramp: release at VL 1.49, 1.59 and 1.38 V at tt, slow_cold and fast_hot. The
-       whole-circuit 1 ms ramp was not run (see doc/crossings.rst).
+       whole-circuit 1 ms ramp ran once, at tt, on the circuit before the soft rails: in the window
+       at 702.75 us against 1080 us (doc/crossings.rst).

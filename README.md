@@ -40,43 +40,43 @@ Each block is one hand-written SPICE subcircuit under `cells/`, and `cells/letdo
 | divider | 38 equal res_high_po segments at about 10 uA, tapped 25 up (VL = 1.824 V); 47 pF of thin-oxide VL decoupling |
 | comparator | 1 pF on each input, StrongARM with an 8/1 um pair, cross-coupled hold latch with ratioed set and reset, copy latch transparent while phi2 is low |
 | clock_gen | poly divider (0.9 of the pin) into a thin-oxide inverter, non-overlapping phi1/phi2 with about 5 ns dead time, strobe about 60 ns into phi2 |
-| clamp | PMOS-diode divider of VG (13 nA), up and down level buffers at 2/3 and 1/3 of VG, level-shifted and delayed select |
-| pump | Cp of 0.8 pF MIM, top-plate PMOS switches gated from VIN with their wells on a node kicked above VG for the lift, VL-to-VIN phase level shifter with keepers, sequenced bottom plate |
+| clamp | PMOS-diode divider of VG (13 nA), up and down level buffers at 2/3 and 1/3 of VG, level-shifted and delayed select; its VIN-domain logic runs between soft rails |
+| pump | Cp of 0.8 pF MIM, top-plate PMOS switches gated from VIN with their wells on a node kicked above VG for the lift, VL-to-VIN phase level shifter with keepers, sequenced bottom plate; its VIN-domain logic runs between soft rails (sl above vss and sh below VIN, fed through poly resistors and held by MIM), with the substrate and wells on the true rails, which the architecture does not have |
 | startup | VIN-biased source of about 60 uA into VG, run by levels alone: while VL is below about 1.6 V (re-armed below about 1.0 V), VG is more than 0.13 V below VIN and VIN is above about 2 V; its blocking switch's well follows the source node or VG |
 
 ## Results
 
-Every figure below is from `signoff run signoff/letdown_rail.toml` as `.ci/run` ran it on a clean clone on 2026-12-22 (its build/signoff/letdown_rail/spec/table.md). In every row the follower core is simulated as its merged extraction from the drawn layout (`make extract`), and the other blocks as transistor schematics with estimated wire loads, which is why signoff labels each status "on the schematic". Rows marked (extracted core) are therefore judged on the extracted core, and the others on the same netlist.
+Every figure below is from `signoff run signoff/letdown_rail.toml` as `.ci/run` ran it on a clean clone on 2026-12-22, on the circuit with the soft rails (its build/signoff/letdown_rail/spec/table.md, copied here). In every row the follower core is simulated as its merged extraction from the drawn layout (`make extract`), and the other blocks as transistor schematics with estimated wire loads, which is why signoff labels each status "on the schematic". Rows marked (extracted core) are therefore judged on the extracted core, and the others on the same netlist.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VOUT minimum through the burst pattern, typical corner alone | at least 1.62 | 1.721 | V | tt | 1.721 | 1.721 | met on the schematic |
-| VOUT maximum through the burst pattern, typical corner alone | at most 1.98 | 1.8224 | V | tt | 1.8224 | 1.8224 | met on the schematic |
-| VOUT minimum through the burst pattern, VIN 2.7 to 4.5 V (extracted core) | at least 1.62 | 1.7195 | V | fast_hot vdd=2.7 | 1.7195 | 1.7385 | met on the schematic |
-| VOUT maximum through the burst pattern, VIN 2.7 to 4.5 V (extracted core) | at most 1.98 | 1.8332 | V | fast_hot vdd=4.5 | 1.8215 | 1.8332 | met on the schematic |
-| Static VOUT at 100 uA load, VIN 2.7 to 4.5 V, untrimmed (extracted core) | at least 1.74, at most 1.86 | 1.8217 | V | tt vdd=3.6 | 1.8154 | 1.8217 | met on the schematic |
-| Static VOUT at 100 uA load, VIN 2.7 and 4.5 V, fixed-seed mismatch at typical (extracted core) | at least 1.74, at most 1.86 | 1.8266 | V | tt vdd=4.5 sample 3 | 1.8193 | 1.8266 | met on the schematic |
-| Loop stability: VOUT limit-cycle ripple at 100 uA load, peak to peak | at most 0.02 | 0.0074866 | V | slow_cold vdd=3.6 | 0.0035478 | 0.0074866 | met on the schematic |
-| Quiescent current, excluding the reference and clock | at most 350 | 328.46 | uA | tt vdd=3.6 | 328.46 | 328.46 | met on the schematic |
-| VOUT with 10 mA DC load at VIN 2.7 V | at least 1.62 | 1.7034 | V | slow_cold | 1.7034 | 1.7034 | met on the schematic |
-| Time from the start of a 0 to 3.6 V, 10 us VIN ramp until VOUT enters 1.62 to 1.98 V and stays | at most 80 | 24.798 | us | slow_cold vdd=3.6 | 16.715 | 24.798 | met on the schematic |
-| Least margin of any device to its voltage rating, VIN ramped to 4.5 V | at least 0 | -0.36301 | V | fast_hot vdd=4.5 | -0.36301 | -0.30508 | missed on the schematic |
-| 1 MHz rejection from VIN to VOUT, 100 mV on 3.6 V, 5 mA load, in transient | at least 26 | 30.109 | dB | tt vdd=3.6 | 30.109 | 34.056 | met on the schematic |
+| VOUT minimum through the burst pattern, typical corner alone | at least 1.62 | 1.7363 | V | tt | 1.7363 | 1.7363 | met on the schematic |
+| VOUT maximum through the burst pattern, typical corner alone | at most 1.98 | 1.8317 | V | tt | 1.8317 | 1.8317 | met on the schematic |
+| VOUT minimum through the burst pattern, VIN 2.7 to 4.5 V (extracted core) | at least 1.62 | 1.7307 | V | fast_hot vdd=2.7 | 1.7307 | 1.7441 | met on the schematic |
+| VOUT maximum through the burst pattern, VIN 2.7 to 4.5 V (extracted core) | at most 1.98 | 1.834 | V | slow_cold vdd=4.5 | 1.8287 | 1.834 | met on the schematic |
+| Static VOUT at 100 uA load, VIN 2.7 to 4.5 V, untrimmed (extracted core) | at least 1.74, at most 1.86 | 1.8335 | V | slow_cold vdd=2.7 | 1.8245 | 1.8335 | met on the schematic |
+| Static VOUT at 100 uA load, VIN 2.7 and 4.5 V, fixed-seed mismatch at typical (extracted core) | at least 1.74, at most 1.86 | 1.831 | V | tt vdd=2.7 sample 3 | 1.822 | 1.831 | met on the schematic |
+| Loop stability: VOUT limit-cycle ripple at 100 uA load, peak to peak | at most 0.02 | 0.0088596 | V | tt vdd=3.6 | 0.0044082 | 0.0088596 | met on the schematic |
+| Quiescent current, excluding the reference and clock | at most 350 | 334.9 | uA | tt vdd=3.6 | 334.9 | 334.9 | met on the schematic |
+| VOUT with 10 mA DC load at VIN 2.7 V | at least 1.62 | 1.6994 | V | slow_cold | 1.6994 | 1.6994 | met on the schematic |
+| Time from the start of a 0 to 3.6 V, 10 us VIN ramp until VOUT enters 1.62 to 1.98 V and stays | at most 80 | 25.204 | us | slow_cold vdd=3.6 | 15.93 | 25.204 | met on the schematic |
+| Least margin of any device to its voltage rating, VIN ramped to 4.5 V | at least 0 | -0.18263 | V | slow_cold vdd=4.5 | -0.18263 | -0.07794 | missed on the schematic |
+| 1 MHz rejection from VIN to VOUT, 100 mV on 3.6 V, 5 mA load, in transient | at least 26 | 29.82 | dB | fast_hot vdd=3.6 | 29.82 | 30.566 | met on the schematic |
 | Behavioural model against the transistors: minimum VOUT on the burst pattern | at most 0.025 |  | V |  |  |  | not measured |
-| DC droop from 100 uA to 10 mA load | at most 0.1 | 0.14529 | V | fast_hot | 0.11544 | 0.14529 | missed on the schematic (stretch) |
-| Limit-cycle ripple at 100 uA load, peak to peak | at most 0.01 | 0.0074866 | V | slow_cold vdd=3.6 | 0.0035478 | 0.0074866 | met on the schematic (stretch) |
-| Time from the start of a 0 to 2.7 V, 10 us VIN ramp until VOUT enters 1.62 to 1.98 V and stays | at most 80 | 62.746 | us | slow_cold vdd=2.7 | 37.327 | 62.746 | met on the schematic |
-| Time from the start of a 0 to 3.6 V, 100 us VIN ramp until VOUT enters 1.62 to 1.98 V and stays, 80 us after the ramp's end | at most 180 | 91.939 | us | fast_hot vdd=3.6 | 81.372 | 91.939 | met on the schematic |
-| Least margin of any device to its voltage rating, VIN ramped to 2.7 V | at least 0 | -0.38146 | V | fast_hot vdd=2.7 | -0.38146 | -0.33161 | missed on the schematic |
-| Least margin of any device to its voltage rating, VIN ramped to 3.6 V | at least 0 | -0.35749 | V | fast_hot vdd=3.6 | -0.35749 | -0.27474 | missed on the schematic |
-| VOUT minimum through VIN steps between 2.7 and 4.5 V in 1 us, both ways | at least 1.62 | 1.7803 | V | fast_hot vdd=4.5 | 1.7803 | 1.7973 | met on the schematic |
-| VOUT maximum through VIN steps between 2.7 and 4.5 V in 1 us, both ways | at most 1.98 | 1.8552 | V | fast_hot vdd=4.5 | 1.846 | 1.8552 | met on the schematic |
-| Least margin of any device to its voltage rating through the VIN steps | at least 0 | -0.3791 | V | fast_hot vdd=4.5 | -0.3791 | -0.34966 | missed on the schematic |
-| VOUT minimum through a 10 mA load applied and released in 1 ns | at least 1.62 | 1.648 | V | fast_hot vdd=4.5 | 1.648 | 1.6916 | met on the schematic |
-| VOUT maximum through a 10 mA load applied and released in 1 ns | at most 1.98 | 1.8365 | V | fast_hot vdd=4.5 | 1.8293 | 1.8365 | met on the schematic |
-| Least margin of any device to its voltage rating through the load step | at least 0 | -0.3796 | V | fast_hot vdd=2.7 | -0.3796 | -0.26635 | missed on the schematic |
+| DC droop from 100 uA to 10 mA load | at most 0.1 | 0.15457 | V | fast_hot | 0.1333 | 0.15457 | missed on the schematic (stretch) |
+| Limit-cycle ripple at 100 uA load, peak to peak | at most 0.01 | 0.0088596 | V | tt vdd=3.6 | 0.0044082 | 0.0088596 | met on the schematic (stretch) |
+| Time from the start of a 0 to 2.7 V, 10 us VIN ramp until VOUT enters 1.62 to 1.98 V and stays | at most 80 | 77.576 | us | slow_cold vdd=2.7 | 36.535 | 77.576 | met on the schematic |
+| Time from the start of a 0 to 3.6 V, 100 us VIN ramp until VOUT enters 1.62 to 1.98 V and stays, 80 us after the ramp's end | at most 180 | 90.944 | us | fast_hot vdd=3.6 | 81.477 | 90.944 | met on the schematic |
+| Least margin of any device to its voltage rating, VIN ramped to 2.7 V | at least 0 | -0.17575 | V | slow_cold vdd=2.7 | -0.17575 | -0.092581 | missed on the schematic |
+| Least margin of any device to its voltage rating, VIN ramped to 3.6 V | at least 0 | -0.48947 | V | tt vdd=3.6 | -0.48947 | -0.072835 | missed on the schematic |
+| VOUT minimum through VIN steps between 2.7 and 4.5 V in 1 us, both ways | at least 1.62 | 1.7923 | V | fast_hot vdd=4.5 | 1.7923 | 1.7961 | met on the schematic |
+| VOUT maximum through VIN steps between 2.7 and 4.5 V in 1 us, both ways | at most 1.98 | 1.8625 | V | fast_hot vdd=2.7 | 1.8514 | 1.8625 | met on the schematic |
+| Least margin of any device to its voltage rating through the VIN steps | at least 0 | -0.35384 | V | slow_cold vdd=4.5 | -0.35384 | -0.34562 | missed on the schematic |
+| VOUT minimum through a 10 mA load applied and released in 1 ns | at least 1.62 | 1.6591 | V | fast_hot vdd=2.7 | 1.6591 | 1.6938 | met on the schematic |
+| VOUT maximum through a 10 mA load applied and released in 1 ns | at most 1.98 | 1.8397 | V | fast_hot vdd=4.5 | 1.8321 | 1.8397 | met on the schematic |
+| Least margin of any device to its voltage rating through the load step | at least 0 | -0.065764 | V | fast_hot vdd=2.7 | -0.065764 | -0.0014393 | missed on the schematic |
 
-The last ten rows are the project's own: start-up from the lowest supply and from a 100 us ramp, the device rating at 2.7 and 3.6 V, and VIN and load steps. Six binding rows are open and listed in `signoff/pending`. The five rating rows miss by 0.27 to 0.38 V, because inverter outputs, level-shifter drains and latch nodes in the pump, clamp, comparator and clock_gen are kicked past a rail while they switch, and margins are read to the simulator's resolution. The model's agreement is open because the behavioural model is not built yet. The DC droop stretch row is not met (115 to 145 mV).
+The last ten rows are the project's own: start-up from the lowest supply and from a 100 us ramp, the device rating at 2.7 and 3.6 V, and VIN and load steps. Six binding rows are open and listed in `signoff/pending`. The five rating rows miss by 1.4 mV to 0.49 V (0.27 to 0.38 V before the soft rails), and margins are read to the simulator's resolution. In start-up the pump's top plate rises above its well while vclamp sits above VG, by 0.49 V once at tt, 3.6 V, and the comparator's output PMOS and the pump's logic at the first clock edges are next; in the VIN step the startup's RC drive nodes are left above a falling VIN; in the load step the top plate sits up to 66 mV above its well at VIN 2.7 V. The model's agreement is open because the behavioural model is not built yet. The DC droop stretch row is not met (133 to 155 mV). startup_low still meets its row, but at 77.6 us at slow_cold it has moved from 62.7 us away from the 60 us aim.
 
 The core's own configuration, `signoff run signoff/follower_core.toml`, passed in the same run: zero DRC errors in KLayout and Magic, an LVS match, core_rejection 33.28 to 34.56 dB against at least 26 dB, a VIN-to-VG capacitance of 9.20 to 9.81 pF against a goal of 10.1 pF, and its layout fault caught by LVS.
 
@@ -110,15 +110,17 @@ make test
 
 ## Run times in CI
 
-The same clean-clone CI run took 34.6 minutes on 8 cores, with eight simulations at once: under 2 minutes for the layout, its extraction and the core's configuration, 30 minutes of spec check and 4 minutes for the planted divider fault, which reruns static_vout at every corner. The 4.5 V start-up run at slow_cold took 8 min 25 s with the merged extraction when it was timed as a single run on 2026-12-22, with other simulations sharing the machine.
+The same clean-clone CI run took 47.8 minutes on 8 cores, with eight simulations at once, over the 45 minutes allowed (the run before the soft rails took 34.6): under 2 minutes for the layout, its extraction and the core's configuration, 41 minutes of spec check and 6 minutes for the planted divider fault, which reruns static_vout at every corner. The spec check took 41 minutes here against 30 minutes before the soft rails; the static bench now runs 20 us instead of 18 us, so that the faulted loop settles at fast_hot, 2.7 V, and the rest of the growth was not traced. The time is not yet brought back under the limit. The 4.5 V start-up run at slow_cold took 8 min 25 s with the merged extraction when it was timed as a single run on 2026-12-22, with other simulations sharing the machine.
 
 | Bench | Runs | Seconds per run |
 |---|---|---|
-| static | 29, and 9 more for the planted fault | 102 to 142 |
-| burst | 7 | 71 to 94 |
-| dc_load | 3 | 85 to 98 |
-| startup | 9 | 599 to 775 |
-| startup_ramp | 3 | 494 to 547 |
-| rejection | 3 | 104 to 118 |
-| vin_step | 6 | 103 to 115 |
-| load_step | 6 | 106 to 127 |
+| static | 29, and 9 more for the planted fault | 163 to 218 |
+| burst | 7 | 79 to 91 |
+| dc_load | 3 | 102 to 116 |
+| startup | 9 | 816 to 979 |
+| startup_ramp | 3 | 649 to 709 |
+| rejection | 3 | 141 to 173 |
+| vin_step | 6 | 142 to 198 |
+| load_step | 6 | 143 to 172 |
+
+Seconds per run are taken from the time each run's deck was written to the time its measurement log was written, in that run's folders under build/signoff/letdown_rail/spec, with eight runs sharing the machine.
