@@ -140,7 +140,8 @@ Xpump vpump_vin vg 0 vclamp_pump phi1 phi1b phi2 phi2b pump
 .options reltol=1e-4 method=gear
 
 * SAVED NETS
-* every net of a rated device, for the margin readout
+* every net of a rated device, for the margin readout; this section and the i_well loop
+* are written by python3 -m letdown.bench_saves from the cells
 .save v(bias_feed) v(cp_probe) v(nbias) v(phi2) v(phi2b) v(up) v(upb) v(vclamp) v(vclamp_pump)
 .save v(vg) v(vg_clamp) v(vgate) v(vl) v(vmain) v(vout) v(vpump_vin) v(xclamp.da) v(xclamp.db)
 .save v(xclamp.dhold) v(xclamp.dm) v(xclamp.dnd) v(xclamp.dnf) v(xclamp.dnmid) v(xclamp.dt)

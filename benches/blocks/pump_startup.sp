@@ -63,7 +63,8 @@ Xpump vgate vg 0 vclamp phi1 phi1b phi2 phi2b pump
 .options reltol=1e-4 method=gear
 
 * SAVED NETS
-* every net of a rated device, for the margin readout
+* every net of a rated device, for the margin readout; this section and the i_well loop
+* are written by python3 -m letdown.bench_saves from the cells
 .save v(bias_feed) v(nbias) v(phi2) v(phi2b) v(up) v(upb) v(vclamp) v(vg) v(vg_clamp) v(vgate)
 .save v(vl) v(vmain) v(vout) v(xclamp.da) v(xclamp.db) v(xclamp.dhold) v(xclamp.dm)
 .save v(xclamp.dnd) v(xclamp.dnf) v(xclamp.dnmid) v(xclamp.dt) v(xclamp.pb) v(xclamp.sd)

@@ -106,7 +106,7 @@ The tests run pytest on the measurement code and then `signoff run signoff/letdo
 make test
 ```
 
-`make layout` draws the follower core into build/gds/follower_core.gds and `make extract` builds the merged extraction that every row simulates; `make test` runs both first. `make blocks` runs the block benches under `benches/blocks/` at tt, slow_cold and fast_hot, `make mismatch` runs the comparator offset and replica benches over 30 fixed seeds at typical and prints the mean and sigma of each, and `make budget` prints the error budget from both. `make crossings` runs the whole-circuit row benches at the corner crossings and `make block-crossings` the block benches there (both outside CI). After a change to the cells, `python3 -m letdown.nets` rewrites the list of nets that the start-up and event benches save.
+`make layout` draws the follower core into build/gds/follower_core.gds and `make extract` builds the merged extraction that every row simulates; `make test` runs both first. `make blocks` runs the block benches under `benches/blocks/` at tt, slow_cold and fast_hot, `make mismatch` runs the comparator offset and replica benches over 30 fixed seeds at typical and prints the mean and sigma of each, and `make budget` prints the error budget from both. `make crossings` runs the whole-circuit row benches at the corner crossings and `make block-crossings` the block benches there (both outside CI). After a change to the cells, `python3 -m letdown.nets` rewrites the list of nets that the start-up and event benches save, and `python3 -m letdown.bench_saves benches/blocks/pump.sp benches/blocks/pump_low.sp benches/blocks/pump_startup.sp` the saved nets and well-current loop of the pump's block benches.
 
 ## Run times in CI
 
