@@ -15,10 +15,10 @@ import sys
 import tempfile
 from pathlib import Path
 
+from letdown import nets as nets_module
 from letdown import ratings
 
 ROOT = Path(__file__).resolve().parent.parent
-LINE_WIDTH = 95
 PMOS = "sky130_fd_pr__pfet_g5v0d10v5"
 VIN_NETS = ("vgate", "vmain", "vpump_vin")
 
@@ -40,18 +40,11 @@ def devices(lines):
 def rewrite(text):
     lines = text.splitlines()
     found, start, control = devices(lines)
-    nets = sorted({n for d in found for n in d.nets if n != "0"}, key=lambda n: (n.count("."), n))
-    saves = ["* SAVED NETS",
-             "* every net of a rated device, for the margin readout; this section and the i_well loop",
-             "* are written by python3 -m letdown.bench_saves from the cells"]
-    line = ".save"
-    for net in nets:
-        item = f" v({net})"
-        if len(line) + len(item) > LINE_WIDTH:
-            saves.append(line)
-            line = ".save"
-        line += item
-    saves.append(line)
+    nets = sorted({n for d in found for n in d.nets if n != "0"})
+    header = ("* SAVED NETS\n"
+              "* every net of a rated device, for the margin readout; this section and the i_well loop\n"
+              "* are written by python3 -m letdown.bench_saves from the cells\n")
+    saves = nets_module.save_lines(nets, header=header).splitlines()
     saves += [line for line in lines[start:control] if line.startswith(".save i(")]
     wells = [d.name for d in found
              if PMOS.endswith(d.model) and d.nets[3] in VIN_NETS

@@ -142,20 +142,22 @@ Xpump vpump_vin vg 0 vclamp_pump phi1 phi1b phi2 phi2b pump
 * SAVED NETS
 * every net of a rated device, for the margin readout; this section and the i_well loop
 * are written by python3 -m letdown.bench_saves from the cells
-.save v(bias_feed) v(cp_probe) v(nbias) v(phi2) v(phi2b) v(up) v(upb) v(vclamp) v(vclamp_pump)
-.save v(vg) v(vg_clamp) v(vgate) v(vl) v(vmain) v(vout) v(vpump_vin) v(xclamp.da) v(xclamp.db)
+.save v(bias_feed) v(cp_probe) v(nbias) v(phi2) v(phi2b) v(up)
+.save v(upb) v(vclamp) v(vclamp_pump) v(vg) v(vg_clamp) v(vgate)
+.save v(vl) v(vmain) v(vout) v(vpump_vin) v(xclamp.da) v(xclamp.db)
 .save v(xclamp.dhold) v(xclamp.dm) v(xclamp.dnd) v(xclamp.dnf) v(xclamp.dnmid) v(xclamp.dt)
 .save v(xclamp.pb) v(xclamp.sd) v(xclamp.sdb) v(xclamp.sdbg) v(xclamp.sdbi) v(xclamp.sdg)
 .save v(xclamp.sh) v(xclamp.shx) v(xclamp.sl) v(xclamp.su) v(xclamp.sub) v(xclamp.subg)
 .save v(xclamp.subi) v(xclamp.sug) v(xclamp.t1) v(xclamp.t2) v(xclamp.ua) v(xclamp.ub)
 .save v(xclamp.uhold) v(xclamp.upbg) v(xclamp.upd) v(xclamp.upf) v(xclamp.upg) v(xclamp.upmid)
 .save v(xclamp.ut) v(xclamp.xu) v(xclamp.xub) v(xclamp.xubg) v(xclamp.xug) v(xpump.a1)
-.save v(xpump.b1) v(xpump.b2) v(xpump.bh) v(xpump.bor) v(xpump.bot) v(xpump.c1) v(xpump.c2)
-.save v(xpump.c3) v(xpump.c4) v(xpump.c5) v(xpump.f2) v(xpump.f2b) v(xpump.g3) v(xpump.hold)
-.save v(xpump.ka) v(xpump.kd) v(xpump.kick) v(xpump.lift) v(xpump.liftb) v(xpump.liftx)
-.save v(xpump.lor) v(xpump.lx) v(xpump.q1) v(xpump.sb) v(xpump.set) v(xpump.sh) v(xpump.sl)
-.save v(xpump.sn) v(xpump.snor) v(xpump.sp) v(xpump.t2n) v(xpump.t2p) v(xpump.top) v(xpump.vw)
-.save v(xpump.wgate) v(xpump.wn) v(xpump.wor) v(xpump.x2) v(xpump.x2b) v(xpump.xor)
+.save v(xpump.b1) v(xpump.b2) v(xpump.bh) v(xpump.bor) v(xpump.bot) v(xpump.c1)
+.save v(xpump.c2) v(xpump.c3) v(xpump.c4) v(xpump.c5) v(xpump.f2) v(xpump.f2b)
+.save v(xpump.g3) v(xpump.hold) v(xpump.ka) v(xpump.kd) v(xpump.kick) v(xpump.lift)
+.save v(xpump.liftb) v(xpump.liftx) v(xpump.lor) v(xpump.lx) v(xpump.q1) v(xpump.sb)
+.save v(xpump.set) v(xpump.sh) v(xpump.sl) v(xpump.sn) v(xpump.snor) v(xpump.sp)
+.save v(xpump.t2n) v(xpump.t2p) v(xpump.top) v(xpump.vw) v(xpump.wgate) v(xpump.wn)
+.save v(xpump.wor) v(xpump.x2) v(xpump.x2b) v(xpump.xor)
 .save i(vgate) i(vvg_sense) i(vpump_sense) i(vpump_supply)
 .save @m.xclamp.xula.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xula.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xclamp.xulb.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xulb.msky130_fd_pr__pfet_g5v0d10v5[ibs]

@@ -65,20 +65,22 @@ Xpump vgate vg 0 vclamp phi1 phi1b phi2 phi2b pump
 * SAVED NETS
 * every net of a rated device, for the margin readout; this section and the i_well loop
 * are written by python3 -m letdown.bench_saves from the cells
-.save v(bias_feed) v(nbias) v(phi2) v(phi2b) v(up) v(upb) v(vclamp) v(vg) v(vg_clamp) v(vgate)
-.save v(vl) v(vmain) v(vout) v(xclamp.da) v(xclamp.db) v(xclamp.dhold) v(xclamp.dm)
-.save v(xclamp.dnd) v(xclamp.dnf) v(xclamp.dnmid) v(xclamp.dt) v(xclamp.pb) v(xclamp.sd)
-.save v(xclamp.sdb) v(xclamp.sdbg) v(xclamp.sdbi) v(xclamp.sdg) v(xclamp.sh) v(xclamp.shx)
-.save v(xclamp.sl) v(xclamp.su) v(xclamp.sub) v(xclamp.subg) v(xclamp.subi) v(xclamp.sug)
-.save v(xclamp.t1) v(xclamp.t2) v(xclamp.ua) v(xclamp.ub) v(xclamp.uhold) v(xclamp.upbg)
-.save v(xclamp.upd) v(xclamp.upf) v(xclamp.upg) v(xclamp.upmid) v(xclamp.ut) v(xclamp.xu)
-.save v(xclamp.xub) v(xclamp.xubg) v(xclamp.xug) v(xpump.a1) v(xpump.b1) v(xpump.b2)
-.save v(xpump.bh) v(xpump.bor) v(xpump.bot) v(xpump.c1) v(xpump.c2) v(xpump.c3) v(xpump.c4)
-.save v(xpump.c5) v(xpump.f2) v(xpump.f2b) v(xpump.g3) v(xpump.hold) v(xpump.ka) v(xpump.kd)
-.save v(xpump.kick) v(xpump.lift) v(xpump.liftb) v(xpump.liftx) v(xpump.lor) v(xpump.lx)
-.save v(xpump.q1) v(xpump.sb) v(xpump.set) v(xpump.sh) v(xpump.sl) v(xpump.sn) v(xpump.snor)
-.save v(xpump.sp) v(xpump.t2n) v(xpump.t2p) v(xpump.top) v(xpump.vw) v(xpump.wgate) v(xpump.wn)
-.save v(xpump.wor) v(xpump.x2) v(xpump.x2b) v(xpump.xor)
+.save v(bias_feed) v(nbias) v(phi2) v(phi2b) v(up) v(upb)
+.save v(vclamp) v(vg) v(vg_clamp) v(vgate) v(vl) v(vmain)
+.save v(vout) v(xclamp.da) v(xclamp.db) v(xclamp.dhold) v(xclamp.dm) v(xclamp.dnd)
+.save v(xclamp.dnf) v(xclamp.dnmid) v(xclamp.dt) v(xclamp.pb) v(xclamp.sd) v(xclamp.sdb)
+.save v(xclamp.sdbg) v(xclamp.sdbi) v(xclamp.sdg) v(xclamp.sh) v(xclamp.shx) v(xclamp.sl)
+.save v(xclamp.su) v(xclamp.sub) v(xclamp.subg) v(xclamp.subi) v(xclamp.sug) v(xclamp.t1)
+.save v(xclamp.t2) v(xclamp.ua) v(xclamp.ub) v(xclamp.uhold) v(xclamp.upbg) v(xclamp.upd)
+.save v(xclamp.upf) v(xclamp.upg) v(xclamp.upmid) v(xclamp.ut) v(xclamp.xu) v(xclamp.xub)
+.save v(xclamp.xubg) v(xclamp.xug) v(xpump.a1) v(xpump.b1) v(xpump.b2) v(xpump.bh)
+.save v(xpump.bor) v(xpump.bot) v(xpump.c1) v(xpump.c2) v(xpump.c3) v(xpump.c4)
+.save v(xpump.c5) v(xpump.f2) v(xpump.f2b) v(xpump.g3) v(xpump.hold) v(xpump.ka)
+.save v(xpump.kd) v(xpump.kick) v(xpump.lift) v(xpump.liftb) v(xpump.liftx) v(xpump.lor)
+.save v(xpump.lx) v(xpump.q1) v(xpump.sb) v(xpump.set) v(xpump.sh) v(xpump.sl)
+.save v(xpump.sn) v(xpump.snor) v(xpump.sp) v(xpump.t2n) v(xpump.t2p) v(xpump.top)
+.save v(xpump.vw) v(xpump.wgate) v(xpump.wn) v(xpump.wor) v(xpump.x2) v(xpump.x2b)
+.save v(xpump.xor)
 .save @m.xclamp.xula.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xula.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xclamp.xulb.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xulb.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.xclamp.xup.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xclamp.xup.msky130_fd_pr__pfet_g5v0d10v5[ibs]
