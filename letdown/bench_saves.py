@@ -19,7 +19,9 @@ from letdown import nets as nets_module
 from letdown import ratings
 
 ROOT = Path(__file__).resolve().parent.parent
-PMOS = "sky130_fd_pr__pfet_g5v0d10v5"
+# the thick-oxide PMOS as ratings names its model, and its device inside the kit subcircuit
+PMOS = "pfet_g5v0d10v5"
+PMOS_DEVICE = f"msky130_fd_pr__{PMOS}"
 VIN_NETS = ("vgate", "vmain", "vpump_vin")
 
 
@@ -47,16 +49,16 @@ def rewrite(text):
     saves = nets_module.save_lines(nets, header=header).splitlines()
     saves += [line for line in lines[start:control] if line.startswith(".save i(")]
     wells = [d.name for d in found
-             if PMOS.endswith(d.model) and d.nets[3] in VIN_NETS
+             if d.model == PMOS and d.nets[3] in VIN_NETS
              and d.name.startswith(("xclamp.", "xpump."))]
     for name in wells:
-        saves.append(f".save @m.{name}.m{PMOS}[ibd] @m.{name}.m{PMOS}[ibs]")
+        saves.append(f".save @m.{name}.{PMOS_DEVICE}[ibd] @m.{name}.{PMOS_DEVICE}[ibs]")
     saves.append("")
     loop = ["let i_well = -1"]
     for k in range(0, len(wells), 6):
         loop.append("foreach device " + " ".join(wells[k:k + 6]))
         for junction in ("ibd", "ibs"):
-            loop += [f"  let i_junction = vecmax(@m.{{$device}}.m{PMOS}[{junction}])",
+            loop += [f"  let i_junction = vecmax(@m.{{$device}}.{PMOS_DEVICE}[{junction}])",
                      "  if i_junction > i_well", "    let i_well = i_junction", "  end"]
         loop.append("end")
     rest = lines[control:]

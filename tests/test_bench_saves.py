@@ -11,4 +11,3 @@ BLOCKS = Path(__file__).resolve().parent.parent / "benches" / "blocks"
 def test_pump_bench_saves_follow_the_cells(name):
     text = (BLOCKS / name).read_text()
     assert bench_saves.rewrite(text) == text, f"run python3 -m letdown.bench_saves on {name}"
-
