@@ -173,7 +173,12 @@ top of this page.
        run before the soft rails). With the soft rails (CI): startup_low 36.5 to 77.6 us, still
        inside 80 us; in start-up the top plate rises above its well by up to 0.18 V at slow_cold and
        by 0.49 V once at tt, 3.6 V, where the clamp first moves vclamp from its down to its up level
-       during a lift; in the load step it sits 1.4 to 66 mV above its well at VIN 2.7 V.
+       during a lift; in the load step it sits 1.4 to 66 mV above its well at VIN 2.7 V. Traced in
+       single runs of 2026-12-22 (doc/failures.rst, Pump and clamp): the 0.49 V comes from the
+       clamp's select, which closes whenever its level shifter has flipped, here 3 ns after phi2
+       ended; the load-step figure from XW conducting below threshold while it is off at VIN 2.7 V.
+       A clamp latch on a pump window moved vclamp inside that window in the VIN step, but start-up
+       runs with it ran past the 30-minute limit, and it is not in the circuit.
    * - R15
      - The startup's well selector floats while VIN and VG are within about 1.1 V, so VG and node x
        sit 0.4 to 0.55 V forward into it at 2.7 and 3.6 V.
@@ -185,7 +190,9 @@ top of this page.
        start-up runs the worst five devices are the pump's and the comparator's, not the startup's.
        VIN step rows (CI): VOUT 1.7923 to 1.8625 V, margin -0.346 to -0.354 V, worst the startup's
        RC drive nodes (XTAP, XIDP), which a falling VIN leaves above it (doc/failures.rst, Startup
-       and bias).
+       and bias). Those nodes' capacitors returned to VIN behind buffered drivers gave -37 mV at tt,
+       4.5 V, in a VIN step run of 2026-12-22, with the pump's XW now the worst; not in the circuit,
+       for the same start-up run time.
    * - R16
      - The gate preset follows temperature alone, so at fast_cold and slow_hot the burst bench's
        loop is still slewing at its window.

@@ -183,6 +183,32 @@ Pump and clamp
   larger XCKD.
 - **liftb below sb** when the clamp dropped vclamp in phi2, through the gate charge of XB2. Fix: XN20
   1.26 um.
+- **vclamp moved while the top plate was still on its way down from VG (open).** The clamp's select
+  closes the new level's switch a few ns after its level shifter flips, and that flip can end at any
+  time in the cycle. In start-up at tt, 3.6 V (VL 1.35 V), the shifter took about 100 ns to flip
+  and the up switch closed 3 ns after phi2 ended, with the top plate still on VG (2.39 V) and the
+  bottom plate on vclamp through XB1H, so the bottom plate followed vclamp up by 1 V and lifted the
+  top plate to 3.26 V against its well at 2.78 V: the -0.49 V of rating_mid (start-up bench, tt,
+  3.6 V, run of 2026-12-22 on the present circuit). In the VIN step at tt, 4.5 V, vclamp moved
+  17 ns after phi2 ended, before the wide pair closed (19.5 ns) and before XW closed (25 ns).
+  Tried: a latch in the clamp that passes the shifter's state on only while a pump window is high,
+  from the close of XW to the opening of the lift. In the VIN step at tt, 4.5 V, vclamp then moved
+  40 ns after phi2 ended, inside that window (30 to 65 ns), the rows held (VOUT 1.7935 to 1.8577 V)
+  and static at tt, 3.6 V, read 1.8244 V and 335.4 uA. But every start-up run with it (tt, 3.6 V;
+  slow_cold, 2.7 and 4.5 V) ran past signoff's 30-minute limit with four to eight simulations
+  sharing the machine, while the first 45 us of the tt run took fewer time steps than the present
+  circuit's (51,272 against 60,251). The cause of the long runs is not found, so the latch is not
+  in the circuit. The latch as tried also takes set and reset from the shifter's two sides, which
+  can both read high while it flips; they should come from one side and its complement.
+- **Top-plate well below VG at VIN 2.7 V (open).** XW's gate sits at sh while it is off, 0.15 V
+  below VIN, and the kicked well, at VG + 0.2 V with VG near 2.9 V, is 0.59 V above it at fast_hot,
+  2.7 V. XW then conducts below threshold through the lift, vw loses about 60 mV before the kick
+  falls, and the kick's fall leaves it 62 to 67 mV below VG until XW closes, which is the XT3 and XW
+  figure of load_step_rating (load step, fast_hot, 2.7 V, runs of 2026-12-22). At tt, 4.5 V, sp and
+  t2n rising before XW opened at the start of phi2 left a further few mV. Tried: XW's gate as a NAND
+  of t2p and the delayed kick, so that XW opens one gate after phi2 starts, before sp and t2n move:
+  -37 to -32 mV in the VIN step at tt, 4.5 V, and no gain at fast_hot, 2.7 V (-67 mV). Not kept.
+  The fix needs XW's off gate at or above the kicked well without drawing charge from it.
 
 Follower core layout
 --------------------
@@ -249,7 +275,15 @@ Startup and bias
   0.12 V above VIN through XP2's gate capacitance to its well), but the nodes then powered up high,
   and in start-up at tt, 3.6 V, VG ran 0.235 V forward into the blocking switch's well and the rail
   settled at 27.3 us instead of 19.6 us. Reverted; the fix still needs a power-up state for those
-  nodes that matches the sequence.
+  nodes that matches the sequence. Second try: the capacitors of stage_a_n to stage_e_n, run_n and
+  vin_low to VIN, since those nodes also power up high; step A's weak inverter, whose drain took
+  XP2's gate charge, buffered by two inverters and widened three times with its NMOS; and vl_good,
+  bias_off and vg_near, which power up low, driven through two-inverter buffers with their
+  capacitors to VIN. VIN step at tt, 4.5 V: -0.351 V went to -0.037 V, with the pump's XT3 and XW
+  now the worst and XTAP at -4 mV. With vg_near's capacitor on VIN and no buffer, its weak
+  detector could not pull it down while VIN ramped, and run waited until the ramp ended, 5 us late
+  (start-up at tt, 3.6 V, first 45 us). The start-up runs with this and the clamp latch above ran
+  past the 30-minute limit, so it is not in the circuit either.
 - **x1 above VIN when the bias stopped.** Fix: XPPB l=4 and 3 pF from pb to VIN, which also cut the
   re-arm kick on pb from 9 to 17 mV to about 1 mV. Doubling XPK instead raised the start-up peak
   current from 552 to 829 uA and was reverted.
