@@ -110,7 +110,7 @@ make test
 
 ## Run times in CI
 
-The same clean-clone CI run took 47.8 minutes on 8 cores, with eight simulations at once, over the 45 minutes allowed (the run before the soft rails took 34.6): under 2 minutes for the layout, its extraction and the core's configuration, 41 minutes of spec check and 6 minutes for the planted divider fault, which reruns static_vout at every corner. The spec check took 41 minutes here against 30 minutes before the soft rails; the static bench now runs 20 us instead of 18 us, so that the faulted loop settles at fast_hot, 2.7 V. The rest of the growth is in the circuit: in the first 8 us of the static run at tt, 3.6 V, the circuit takes 14,034 time steps against 10,901 before the soft rails, and with the pump's or the clamp's soft rails shorted to vss and VIN it still takes 14,910 and 14,204 (single runs of 2026-12-22); which nodes set the step is not found. signoff/letdown_rail.toml sets patience = 2, twice signoff's tool time-outs: later on 2026-12-22 a start-up run at tt, 3.6 V, took 1,752 s on this machine with other runs sharing it, and the first 45 us of it took 495 s alone, about 1.75 times the time per step of the CI run above, so the 30-minute limit would have failed rows on the host's speed alone. The time is not yet brought back under the limit. The 4.5 V start-up run at slow_cold took 8 min 25 s with the merged extraction when it was timed as a single run on 2026-12-22, with other simulations sharing the machine.
+The same clean-clone CI run took 47.8 minutes on 8 cores, with eight simulations at once, over the 45 minutes allowed (the run before the soft rails took 34.6): under 2 minutes for the layout, its extraction and the core's configuration, 41 minutes of spec check and 6 minutes for the planted divider fault, which reruns static_vout at every corner. The spec check took 41 minutes here against 30 minutes before the soft rails; the static bench now runs 20 us instead of 18 us, so that the faulted loop settles at fast_hot, 2.7 V. The rest of the growth is in the circuit: in the first 8 us of the static run at tt, 3.6 V, the circuit takes 14,034 time steps against 10,901 before the soft rails, and with the pump's or the clamp's soft rails shorted to vss and VIN it still takes 14,910 and 14,204 (single runs of 2026-12-22); which nodes set the step is not found. signoff/letdown_rail.toml sets patience = 2, twice signoff's tool time-outs: later on 2026-12-22 a start-up run at tt, 3.6 V, took 1,752 s on this machine with other runs sharing it, and the first 45 us of it took 495 s with one to three other runs beside it, about 1.75 times the time per step of the start-up runs in the CI run above, so the 30-minute limit would have failed rows on the host's speed alone. The time is not yet brought back under the limit. The 4.5 V start-up run at slow_cold took 8 min 25 s with the merged extraction when it was timed as a single run on 2026-12-22, with other simulations sharing the machine.
 
 | Bench | Runs | Seconds per run |
 |---|---|---|
