@@ -195,7 +195,7 @@ Pump and clamp
   from the close of XW to the opening of the lift. In the VIN step at tt, 4.5 V, vclamp then moved
   40 ns after phi2 ended, inside that window (30 to 65 ns), the rows held (VOUT 1.7935 to 1.8577 V)
   and static at tt, 3.6 V, read 1.8244 V and 335.4 uA. But every start-up run with it (tt, 3.6 V;
-  slow_cold, 2.7 and 4.5 V) ran past signoff's 30-minute limit with four to eight simulations
+  slow_cold, 2.7 and 4.5 V) ran past signoff's 30-minute limit with four to eleven simulations
   sharing the machine. Run in ngspice outside signoff, with one to three other runs beside it, the
   tt start-up took 2,154 s for 196,936 time steps, against 495 s for the present circuit's first
   60,251 steps in the same conditions, so the latch and the startup change
