@@ -44,6 +44,24 @@ Loop and benches
   caught (clean-clone CI run of 2026-12-22 on the soft-rail circuit). The VG slope was the same as on
   the circuit before it (9.8 mV/us); that run had passed on a single early reversal at 8.4 us. Fix:
   the static bench settles for 16 us before its 4 us window.
+- **CI stopped at its two-hour limit.** The clean-clone CI run of 2026-12-22 on the soft-rail
+  circuit spent 6,517 s in the spec check alone. On that host a time step of the whole circuit took
+  about 12 ms with eight runs at once, against about 4.7 ms in the 47.8-minute run earlier that day,
+  and each start-up run (about 190,000 steps) took 2,236 to 2,521 s. In regulation the circuit takes
+  about 355 steps per 200 ns clock period, most of them within 20 ns of a clock edge; there a
+  third-difference estimate of the truncation error, taken from the saved nets, is largest on the
+  phase outputs, which alternate by about 0.4 mV from step to step. Fix: ngspice's KLU solver (the
+  static run at tt, 3.6 V took 263 s against 362 s for the same steps, VOUT within 0.2 mV); the
+  static run stops at 10 us where the loop has settled from its preset (about 18,000 steps against
+  36,000) and runs on to 20 us only where it still slews; the start-up runs end at 100 us at 3.6 and
+  4.5 V, where VOUT settles by 25 us; the slow ramp ends 20 us after VOUT enters its window or after
+  the ramp's end, whichever is later.
+- **Slow ramp held VL at 1.664 V at ngspice's default tolerance.** To halve its time steps, the slow
+  ramp was run at reltol 1e-3. Its settling time matched (81.51 against 81.48 us at tt), but the
+  loop then held VL and VOUT at 1.664 V instead of 1.825 V, so the figure came from a wrong run. The
+  cause was not traced. Not kept: the ramp stays at the row benches' 3e-4. Also tried on the static
+  run at tt, 3.6 V: gear integration took 55,450 steps against 35,147, and trtol 14 cut the steps by
+  30% but moved VOUT by 3 mV against reltol 1e-4; neither is kept.
 
 Comparator and clock
 --------------------

@@ -14,14 +14,17 @@ WINDOW_LOW, WINDOW_HIGH = 1.62, 1.98
 # BENCH TIMING
 # seconds; must agree with the decks under benches/
 SETTLE_START, SETTLE_STOP = 4e-6, 6e-6
-# static settles longer, so that a divider one segment off (0.1 V of VG to slew) still settles
-STATIC_START, STATIC_STOP = 16e-6, 20e-6
+# static reads its last 4 us; the run stops at 10 us where the loop has settled, at 20 us otherwise,
+# so that a divider one segment off (0.1 V of VG to slew) still settles
+STATIC_WINDOW = 4e-6
 LEAST_SETTLING = 1e-6
 BURST_STOP = 9e-6
 LOAD_READ_START, LOAD_READ_STOP = 11e-6, 13e-6
 RIPPLE_FREQUENCY, RIPPLE_PERIODS = 1e6, 10
 RIPPLE_START = 6e-6
 EVENT_STOP = 18e-6
+# VOUT must be seen in its window for 20 us after a start-up settling time
+STARTUP_HOLD = 20e-6
 # VIN starts back from 1.5 V at 27 us
 BROWNOUT_RETURN = 27e-6
 
@@ -53,15 +56,17 @@ def loop_state(waves, start, stop):
 def static(folder):
     waves = measure.read_wrdata(folder / "static.dat")
     time = waves["time"]
-    loop_state(waves, STATIC_START, STATIC_STOP)
+    stop = float(time[-1])
+    start = stop - STATIC_WINDOW
+    loop_state(waves, start, stop)
 
     def mean(value):
-        return measure.mean_whole_periods(time, value, STATIC_START, STATIC_STOP)
+        return measure.mean_whole_periods(time, value, start, stop)
 
     vout = measure.column(waves, "v(vout)")
     vl = measure.column(waves, "v(xdut.vl)")
     emit("vout", mean(vout))
-    emit("vout_pp", measure.peak_to_peak(time, vout, STATIC_START, STATIC_STOP))
+    emit("vout_pp", measure.peak_to_peak(time, vout, start, stop))
     emit("iq_ua", 1e6 * (mean(-measure.column(waves, "i(vin)")) - BACKGROUND_LOAD))
     emit("vl", mean(vl))
     emit("vout_minus_vl_mv", 1e3 * mean(vout - vl))
@@ -135,14 +140,20 @@ def load_step(folder):
     event(folder, "load_step")
 
 
-def settle_time(time, vout):
-    """First time after which VOUT stays in its window, or None where it ends outside."""
+def settle_time(time, vout, hold=0.0):
+    """First time after which VOUT stays in its window, or None where it ends outside.
+
+    With hold, a settling time less than hold before the end of the run is refused as unshown."""
     outside = (vout < WINDOW_LOW) | (vout > WINDOW_HIGH)
     if outside[-1]:
         print(f"VOUT ends outside its window at {vout[-1]:.3f} V")
         return None
     last = np.nonzero(outside)[0]
-    return time[last[-1] + 1] if len(last) else time[0]
+    settle = time[last[-1] + 1] if len(last) else time[0]
+    if time[-1] - settle < hold * (1 - 1e-9):
+        print(f"VOUT settles at {1e6 * settle:.3f} us, less than {1e6 * hold:.0f} us before the run ends")
+        return None
+    return settle
 
 
 def startup(folder, name="startup", rate=True):
@@ -153,7 +164,7 @@ def startup(folder, name="startup", rate=True):
     vout = measure.column(waves, "v(vout)")
     for net in ("v(xdut.vg)", "v(xdut.vl)"):
         emit(net[7:-1] + "_end", float(measure.column(waves, net)[-1]))
-    settle = settle_time(time, vout)
+    settle = settle_time(time, vout, STARTUP_HOLD)
     # with no settling time printed, the start-up row reads as not measured
     if settle is not None:
         emit("t_settle_us", 1e6 * settle)

@@ -4,8 +4,8 @@ import pytest
 from letdown import post
 
 
-def write_static(folder, slewing=False):
-    time = np.linspace(0, post.STATIC_STOP, round(post.STATIC_STOP / 0.5e-9) + 1)
+def write_static(folder, slewing=False, stop=20e-6):
+    time = np.linspace(0, stop, round(stop / 0.5e-9) + 1)
     period = 200e-9
     if slewing:
         up = np.full_like(time, 1.8)
@@ -33,6 +33,15 @@ def test_static_known_answer(tmp_path, monkeypatch, capsys):
     assert result["vout_pp"] == pytest.approx(0.006, rel=1e-3)
     assert result["iq_ua"] == pytest.approx(300.0, rel=1e-6)
     assert result["vout_minus_vl_mv"] == pytest.approx(20.0, abs=0.01)
+
+
+def test_static_stopped_at_10_us_reads_its_last_4_us(tmp_path, monkeypatch, capsys):
+    write_static(tmp_path, stop=10e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "static"]) == 0
+    result = figures(capsys.readouterr().out)
+    assert result["vout"] == pytest.approx(1.82, abs=1e-5)
+    assert result["vout_pp"] == pytest.approx(0.006, rel=1e-3)
 
 
 def test_static_refuses_a_slewing_loop(tmp_path, monkeypatch, capsys):
@@ -109,3 +118,12 @@ def test_event_margin_leaves_out_the_preset_and_bench_devices(tmp_path, monkeypa
     assert result["vout_min"] == pytest.approx(1.70)
     assert result["vout_max"] == pytest.approx(1.85)
     assert result["devices_rated"] == 1
+
+
+def test_settling_time_needs_the_hold_after_it(capsys):
+    time = np.linspace(0, 100e-6, 100001)
+    early = np.where(time < 70e-6, 1.0, 1.8)
+    late = np.where(time < 90e-6, 1.0, 1.8)
+    assert post.settle_time(time, early, post.STARTUP_HOLD) == pytest.approx(70e-6, abs=2e-9)
+    assert post.settle_time(time, late, post.STARTUP_HOLD) is None
+    assert "less than 20 us before the run ends" in capsys.readouterr().out
