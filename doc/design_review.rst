@@ -89,7 +89,7 @@ block benches run the same day.
        measurement refuses a window in which the loop still slews.
      - First cut: static at every corner and mismatch sample gave the first reversal at 1.2 to
        2.4 us, before the 14 us window; burst, dc_load and rejection 1.2 to 1.8 us, before their
-       windows from 4 us and 6 us. Now: every row bench of the CI run of 2026-12-22 gave its first reversal at 1.2 to 2.4 us; static now settles for 16 us before its window (doc/failures.rst, Loop and benches).
+       windows from 4 us and 6 us. Now: every row bench of the CI run of 2026-12-22 gave its first reversal at 1.2 to 2.4 us. The static run stops at 10 us, with its window from 6 us, where the loop took both decisions in 3 to 5 us and in 6 to 10 us, and otherwise runs to 20 us with its window from 16 us, which the planted divider fault needs (Design failures, Loop and benches).
    * - R10
      - A decision that reaches vclamp while phi2 still drives the bottom plate moves up to two steps.
      - moderate
@@ -173,8 +173,9 @@ top of this page.
        run before the soft rails). With the soft rails (CI): startup_low 36.5 to 77.6 us, still
        inside 80 us; in start-up the top plate rises above its well by up to 0.18 V at slow_cold and
        by 0.49 V once at tt, 3.6 V, where the clamp first moves vclamp from its down to its up level
-       during a lift; in the load step it sits 1.4 to 66 mV above its well at VIN 2.7 V. Traced in
-       single runs of 2026-12-22 (doc/failures.rst, Pump and clamp): the 0.49 V comes from the
+       during a lift (0.41 V with ngspice's KLU solver in the CI run of 2026-12-23); in the load step
+       it sits 1.4 to 66 mV above its well at VIN 2.7 V (1.4 to 62 mV with KLU). Traced in
+       single runs of 2026-12-22 (Design failures, Pump and clamp): the 0.49 V comes from the
        clamp's select, which closes whenever its level shifter has flipped, here 3 ns after phi2
        ended; the load-step figure from XW conducting below threshold while it is off at VIN 2.7 V.
        A clamp latch on a pump window moved vclamp inside that window in the VIN step, but start-up
@@ -185,11 +186,12 @@ top of this page.
      - serious
      - The well follows the source node while the startup charges and VG once it is off, switched
        by the startup's own sequence, so it has no dead zone.
-     - Own rows rating_low and rating_mid (CI): -0.093 to -0.176 V and -0.073 to -0.489 V (before
+     - Own rows rating_low and rating_mid (CI): -0.093 to -0.176 V and -0.073 to -0.489 V, -0.073
+       to -0.406 V with KLU (before
        the soft rails -0.332 to -0.381 V and -0.275 to -0.357 V). *Open*, on other blocks: in these
        start-up runs the worst five devices are the pump's and the comparator's, not the startup's.
        VIN step rows (CI): VOUT 1.7923 to 1.8625 V, margin -0.346 to -0.354 V, worst the startup's
-       RC drive nodes (XTAP, XIDP), which a falling VIN leaves above it (doc/failures.rst, Startup
+       RC drive nodes (XTAP, XIDP), which a falling VIN leaves above it (Design failures, Startup
        and bias). Those nodes' capacitors returned to VIN behind buffered drivers gave -37 mV at tt,
        4.5 V, in a VIN step run of 2026-12-22, with the pump's XW now the worst; not in the circuit,
        for the same start-up run time.

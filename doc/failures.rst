@@ -55,7 +55,11 @@ Loop and benches
   static run stops at 10 us where the loop has settled from its preset (about 18,000 steps against
   36,000) and runs on to 20 us only where it still slews; the start-up runs end at 100 us at 3.6 and
   4.5 V, where VOUT settles by 25 us; the slow ramp ends 20 us after VOUT enters its window or after
-  the ramp's end, whichever is later.
+  the ramp's end, whichever is later. The next clean-clone CI run (2026-12-23) took 87.2 minutes,
+  4,573 s of it in the spec check. Every row kept its status. The rating at tt, 3.6 V read -0.406 V
+  against -0.489 V, the load-step rating at fast_hot, 2.7 V -0.062 V against -0.066 V, and VOUT at
+  10 mA DC 1.7175 V against 1.6994 V; the other worst figures moved by at most 1.5 mV, 1.6 uA and
+  0.01 us. That is under the two-hour limit, but not under the 30-minute aim.
 - **Slow ramp held VL at 1.664 V at ngspice's default tolerance.** To halve its time steps, the slow
   ramp was run at reltol 1e-3. Its settling time matched (81.51 against 81.48 us at tt), but the
   loop then held VL and VOUT at 1.664 V instead of 1.825 V, so the figure came from a wrong run. The

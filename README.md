@@ -46,37 +46,37 @@ Each block is one hand-written SPICE subcircuit under `cells/`, and `cells/letdo
 
 ## Results
 
-Every figure below is from `signoff run signoff/letdown_rail.toml` as `.ci/run` ran it on a clean clone on 2026-12-22, on the circuit with the soft rails (its build/signoff/letdown_rail/spec/table.md, copied here). In every row the follower core is simulated as its merged extraction from the drawn layout (`make extract`), and the other blocks as transistor schematics with estimated wire loads, which is why signoff labels each status "on the schematic". Rows marked (extracted core) are therefore judged on the extracted core, and the others on the same netlist.
+Every figure below is from `signoff run signoff/letdown_rail.toml` as `.ci/run` ran it on a clean clone of commit 86bc83b on 2026-12-23, on the circuit with the soft rails and ngspice's KLU solver (its build/signoff/letdown_rail/spec/table.md, copied here). In every row the follower core is simulated as its merged extraction from the drawn layout (`make extract`), and the other blocks as transistor schematics with estimated wire loads, which is why signoff labels each status "on the schematic". Rows marked (extracted core) are therefore judged on the extracted core, and the others on the same netlist.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VOUT minimum through the burst pattern, typical corner alone | at least 1.62 | 1.7363 | V | tt | 1.7363 | 1.7363 | met on the schematic |
-| VOUT maximum through the burst pattern, typical corner alone | at most 1.98 | 1.8317 | V | tt | 1.8317 | 1.8317 | met on the schematic |
-| VOUT minimum through the burst pattern, VIN 2.7 to 4.5 V (extracted core) | at least 1.62 | 1.7307 | V | fast_hot vdd=2.7 | 1.7307 | 1.7441 | met on the schematic |
-| VOUT maximum through the burst pattern, VIN 2.7 to 4.5 V (extracted core) | at most 1.98 | 1.834 | V | slow_cold vdd=4.5 | 1.8287 | 1.834 | met on the schematic |
-| Static VOUT at 100 uA load, VIN 2.7 to 4.5 V, untrimmed (extracted core) | at least 1.74, at most 1.86 | 1.8335 | V | slow_cold vdd=2.7 | 1.8245 | 1.8335 | met on the schematic |
-| Static VOUT at 100 uA load, VIN 2.7 and 4.5 V, fixed-seed mismatch at typical (extracted core) | at least 1.74, at most 1.86 | 1.831 | V | tt vdd=2.7 sample 3 | 1.822 | 1.831 | met on the schematic |
-| Loop stability: VOUT limit-cycle ripple at 100 uA load, peak to peak | at most 0.02 | 0.0088596 | V | tt vdd=3.6 | 0.0044082 | 0.0088596 | met on the schematic |
-| Quiescent current, excluding the reference and clock | at most 350 | 334.9 | uA | tt vdd=3.6 | 334.9 | 334.9 | met on the schematic |
-| VOUT with 10 mA DC load at VIN 2.7 V | at least 1.62 | 1.6994 | V | slow_cold | 1.6994 | 1.6994 | met on the schematic |
+| VOUT minimum through the burst pattern, typical corner alone | at least 1.62 | 1.7365 | V | tt | 1.7365 | 1.7365 | met on the schematic |
+| VOUT maximum through the burst pattern, typical corner alone | at most 1.98 | 1.8319 | V | tt | 1.8319 | 1.8319 | met on the schematic |
+| VOUT minimum through the burst pattern, VIN 2.7 to 4.5 V (extracted core) | at least 1.62 | 1.7296 | V | fast_hot vdd=4.5 | 1.7296 | 1.7441 | met on the schematic |
+| VOUT maximum through the burst pattern, VIN 2.7 to 4.5 V (extracted core) | at most 1.98 | 1.8353 | V | slow_cold vdd=2.7 | 1.8289 | 1.8353 | met on the schematic |
+| Static VOUT at 100 uA load, VIN 2.7 to 4.5 V, untrimmed (extracted core) | at least 1.74, at most 1.86 | 1.8337 | V | slow_cold vdd=4.5 | 1.825 | 1.8337 | met on the schematic |
+| Static VOUT at 100 uA load, VIN 2.7 and 4.5 V, fixed-seed mismatch at typical (extracted core) | at least 1.74, at most 1.86 | 1.831 | V | tt vdd=4.5 sample 3 | 1.8213 | 1.831 | met on the schematic |
+| Loop stability: VOUT limit-cycle ripple at 100 uA load, peak to peak | at most 0.02 | 0.0094048 | V | tt vdd=3.6 | 0.0044057 | 0.0094048 | met on the schematic |
+| Quiescent current, excluding the reference and clock | at most 350 | 333.3 | uA | tt vdd=3.6 | 333.3 | 333.3 | met on the schematic |
+| VOUT with 10 mA DC load at VIN 2.7 V | at least 1.62 | 1.7175 | V | slow_cold | 1.7175 | 1.7175 | met on the schematic |
 | Time from the start of a 0 to 3.6 V, 10 us VIN ramp until VOUT enters 1.62 to 1.98 V and stays | at most 80 | 25.204 | us | slow_cold vdd=3.6 | 15.93 | 25.204 | met on the schematic |
 | Least margin of any device to its voltage rating, VIN ramped to 4.5 V | at least 0 | -0.18263 | V | slow_cold vdd=4.5 | -0.18263 | -0.07794 | missed on the schematic |
-| 1 MHz rejection from VIN to VOUT, 100 mV on 3.6 V, 5 mA load, in transient | at least 26 | 29.82 | dB | fast_hot vdd=3.6 | 29.82 | 30.566 | met on the schematic |
+| 1 MHz rejection from VIN to VOUT, 100 mV on 3.6 V, 5 mA load, in transient | at least 26 | 29.82 | dB | fast_hot vdd=3.6 | 29.82 | 30.904 | met on the schematic |
 | Behavioural model against the transistors: minimum VOUT on the burst pattern | at most 0.025 |  | V |  |  |  | not measured |
-| DC droop from 100 uA to 10 mA load | at most 0.1 | 0.15457 | V | fast_hot | 0.1333 | 0.15457 | missed on the schematic (stretch) |
-| Limit-cycle ripple at 100 uA load, peak to peak | at most 0.01 | 0.0088596 | V | tt vdd=3.6 | 0.0044082 | 0.0088596 | met on the schematic (stretch) |
-| Time from the start of a 0 to 2.7 V, 10 us VIN ramp until VOUT enters 1.62 to 1.98 V and stays | at most 80 | 77.576 | us | slow_cold vdd=2.7 | 36.535 | 77.576 | met on the schematic |
-| Time from the start of a 0 to 3.6 V, 100 us VIN ramp until VOUT enters 1.62 to 1.98 V and stays, 80 us after the ramp's end | at most 180 | 90.944 | us | fast_hot vdd=3.6 | 81.477 | 90.944 | met on the schematic |
+| DC droop from 100 uA to 10 mA load | at most 0.1 | 0.15382 | V | fast_hot | 0.11649 | 0.15382 | missed on the schematic (stretch) |
+| Limit-cycle ripple at 100 uA load, peak to peak | at most 0.01 | 0.0094048 | V | tt vdd=3.6 | 0.0044057 | 0.0094048 | met on the schematic (stretch) |
+| Time from the start of a 0 to 2.7 V, 10 us VIN ramp until VOUT enters 1.62 to 1.98 V and stays | at most 80 | 77.572 | us | slow_cold vdd=2.7 | 36.535 | 77.572 | met on the schematic |
+| Time from the start of a 0 to 3.6 V, 100 us VIN ramp until VOUT enters 1.62 to 1.98 V and stays, 80 us after the ramp's end | at most 180 | 90.947 | us | fast_hot vdd=3.6 | 81.478 | 90.947 | met on the schematic |
 | Least margin of any device to its voltage rating, VIN ramped to 2.7 V | at least 0 | -0.17575 | V | slow_cold vdd=2.7 | -0.17575 | -0.092581 | missed on the schematic |
-| Least margin of any device to its voltage rating, VIN ramped to 3.6 V | at least 0 | -0.48947 | V | tt vdd=3.6 | -0.48947 | -0.072835 | missed on the schematic |
-| VOUT minimum through VIN steps between 2.7 and 4.5 V in 1 us, both ways | at least 1.62 | 1.7923 | V | fast_hot vdd=4.5 | 1.7923 | 1.7961 | met on the schematic |
-| VOUT maximum through VIN steps between 2.7 and 4.5 V in 1 us, both ways | at most 1.98 | 1.8625 | V | fast_hot vdd=2.7 | 1.8514 | 1.8625 | met on the schematic |
-| Least margin of any device to its voltage rating through the VIN steps | at least 0 | -0.35384 | V | slow_cold vdd=4.5 | -0.35384 | -0.34562 | missed on the schematic |
-| VOUT minimum through a 10 mA load applied and released in 1 ns | at least 1.62 | 1.6591 | V | fast_hot vdd=2.7 | 1.6591 | 1.6938 | met on the schematic |
-| VOUT maximum through a 10 mA load applied and released in 1 ns | at most 1.98 | 1.8397 | V | fast_hot vdd=4.5 | 1.8321 | 1.8397 | met on the schematic |
-| Least margin of any device to its voltage rating through the load step | at least 0 | -0.065764 | V | fast_hot vdd=2.7 | -0.065764 | -0.0014393 | missed on the schematic |
+| Least margin of any device to its voltage rating, VIN ramped to 3.6 V | at least 0 | -0.4056 | V | tt vdd=3.6 | -0.4056 | -0.072835 | missed on the schematic |
+| VOUT minimum through VIN steps between 2.7 and 4.5 V in 1 us, both ways | at least 1.62 | 1.7922 | V | fast_hot vdd=4.5 | 1.7922 | 1.796 | met on the schematic |
+| VOUT maximum through VIN steps between 2.7 and 4.5 V in 1 us, both ways | at most 1.98 | 1.8625 | V | fast_hot vdd=2.7 | 1.8471 | 1.8625 | met on the schematic |
+| Least margin of any device to its voltage rating through the VIN steps | at least 0 | -0.35384 | V | slow_cold vdd=4.5 | -0.35384 | -0.34563 | missed on the schematic |
+| VOUT minimum through a 10 mA load applied and released in 1 ns | at least 1.62 | 1.6576 | V | fast_hot vdd=4.5 | 1.6576 | 1.6941 | met on the schematic |
+| VOUT maximum through a 10 mA load applied and released in 1 ns | at most 1.98 | 1.8398 | V | fast_hot vdd=4.5 | 1.8363 | 1.8398 | met on the schematic |
+| Least margin of any device to its voltage rating through the load step | at least 0 | -0.062114 | V | fast_hot vdd=2.7 | -0.062114 | -0.001407 | missed on the schematic |
 
-The last ten rows are the project's own: start-up from the lowest supply and from a 100 us ramp, the device rating at 2.7 and 3.6 V, and VIN and load steps. Six binding rows are open and listed in `signoff/pending`. The five rating rows miss by 1.4 mV to 0.49 V (0.27 to 0.38 V before the soft rails), and margins are read to the simulator's resolution. In start-up the pump's top plate rises above its well while vclamp sits above VG, by 0.49 V once at tt, 3.6 V, and the comparator's output PMOS and the pump's logic at the first clock edges are next; in the VIN step the startup's RC drive nodes are left above a falling VIN; in the load step the top plate sits up to 66 mV above its well at VIN 2.7 V. The model's agreement is open because the behavioural model is not built yet. The DC droop stretch row is not met (133 to 155 mV). startup_low still meets its row, but at 77.6 us at slow_cold it has moved from 62.7 us away from the 60 us aim.
+The last ten rows are the project's own: start-up from the lowest supply and from a 100 us ramp, the device rating at 2.7 and 3.6 V, and VIN and load steps. Six binding rows are open and listed in `signoff/pending`. The five rating rows miss by 1.4 mV to 0.41 V (0.27 to 0.38 V before the soft rails), and margins are read to the simulator's resolution. In start-up the pump's top plate rises above its well while vclamp sits above VG, by 0.41 V once at tt, 3.6 V (0.49 V with ngspice's default solver in the CI run of 2026-12-22 on the same circuit, so the size of this event moved with the solver alone), and the comparator's output PMOS and the pump's logic at the first clock edges are next; in the VIN step the startup's RC drive nodes are left above a falling VIN; in the load step the top plate sits up to 62 mV above its well at VIN 2.7 V. The model's agreement is open because the behavioural model is not built yet. The DC droop stretch row is not met (133 to 155 mV). startup_low still meets its row, but at 77.6 us at slow_cold it has moved from 62.7 us away from the 60 us aim.
 
 The core's own configuration, `signoff run signoff/follower_core.toml`, passed in the same run: zero DRC errors in KLayout and Magic, an LVS match, core_rejection 33.28 to 34.56 dB against at least 26 dB, a VIN-to-VG capacitance of 9.20 to 9.81 pF against a goal of 10.1 pF, and its layout fault caught by LVS.
 
@@ -110,17 +110,18 @@ make test
 
 ## Run times in CI
 
-The same clean-clone CI run took 47.8 minutes on 8 cores, with eight simulations at once, over the 45 minutes allowed (the run before the soft rails took 34.6): under 2 minutes for the layout, its extraction and the core's configuration, 41 minutes of spec check and 6 minutes for the planted divider fault, which reruns static_vout at every corner. The spec check took 41 minutes here against 30 minutes before the soft rails; the static bench now runs 20 us instead of 18 us, so that the faulted loop settles at fast_hot, 2.7 V. The rest of the growth is in the circuit: in the first 8 us of the static run at tt, 3.6 V, the circuit takes 14,034 time steps against 10,901 before the soft rails, and with the pump's or the clamp's soft rails shorted to vss and VIN it still takes 14,910 and 14,204 (single runs of 2026-12-22); which nodes set the step is not found. signoff/letdown_rail.toml sets patience = 2, twice signoff's tool time-outs: later on 2026-12-22 a start-up run at tt, 3.6 V, took 1,752 s on this machine with other runs sharing it, and the first 45 us of it took 495 s with one to three other runs beside it, about 1.75 times the time per step of the start-up runs in the CI run above, so the 30-minute limit would have failed rows on the host's speed alone. The time is not yet brought back under the limit. The 4.5 V start-up run at slow_cold took 8 min 25 s with the merged extraction when it was timed as a single run on 2026-12-22, with other simulations sharing the machine.
+The clean-clone CI run of commit 86bc83b on 2026-12-23 took 87.2 minutes (5,233 s) on 8 cores, with eight simulations at once: about 75 s for the tests, the layout, its extraction and the core's configuration, 4,573 s of spec check and 585 s for the planted divider fault, which reruns static_vout at every corner and was caught. That is under CI's two-hour limit but nearly three times the architecture's 30-minute aim. The run before it, on the same circuit on 2026-12-22, was stopped at the two-hour limit: on that host a time step of the whole circuit took about 12 ms with eight runs at once, against about 4.7 ms in a 47.8-minute run earlier that day, and its spec check took 6,517 s. The run of 2026-12-23 took about 11 to 12 ms a step with eight runs at once; bench runs beside one to five others took 6.6 to 8.1 ms. Four changes brought the time down: ngspice's KLU solver, a static run that stops at 10 us where the loop has settled from its preset (every corner and mismatch sample did; the faulted runs went on to 20 us), start-up runs of 100 us at 3.6 and 4.5 V (120 us at 2.7 V), and a slow ramp that ends 20 us after VOUT enters its window or after the ramp's end (Design failures, Loop and benches). In regulation the circuit takes about 355 time steps per 200 ns clock period, most of them within 20 ns of a clock edge, and the nine start-up runs are about half of all simulation time. signoff/letdown_rail.toml sets patience = 2, twice signoff's tool time-outs, because each start-up run took 30 to 37 minutes here, past signoff's 30-minute limit.
 
 | Bench | Runs | Seconds per run |
 |---|---|---|
-| static | 29, and 9 more for the planted fault | 163 to 218 |
-| burst | 7 | 79 to 91 |
-| dc_load | 3 | 102 to 116 |
-| startup | 9 | 816 to 979 |
-| startup_ramp | 3 | 649 to 709 |
-| rejection | 3 | 141 to 173 |
-| vin_step | 6 | 142 to 198 |
-| load_step | 6 | 143 to 172 |
+| startup | 9 | 1,778 to 2,217 |
+| startup_ramp | 3 | 956 to 1,062 |
+| static | 29 | 180 to 281 |
+| static, planted fault | 9 | 231 to 396 |
+| burst | 7 | 169 to 209 |
+| dc_load | 3 | 240 to 337 |
+| rejection | 3 | 292 to 394 |
+| vin_step | 6 | 304 to 422 |
+| load_step | 6 | 241 to 336 |
 
-Seconds per run are taken from the time each run's deck was written to the time its measurement log was written, in that run's folders under build/signoff/letdown_rail/spec, with eight runs sharing the machine.
+Seconds per run are taken from the time each run's deck was written to the time its measurement was started, in that run's folders under build/signoff/letdown_rail, with eight runs sharing the machine.
