@@ -44,17 +44,18 @@ Loop and benches
   caught (clean-clone CI run of 2026-12-22 on the soft-rail circuit). The VG slope was the same as on
   the circuit before it (9.8 mV/us); that run had passed on a single early reversal at 8.4 us. Fix:
   the static bench settles for 16 us before its 4 us window.
-- **CI stopped at its two-hour limit.** The clean-clone CI run of 2026-12-22 on the soft-rail
-  circuit spent 6,517 s in the spec check alone. On that host a time step of the whole circuit took
-  about 12 ms with eight runs at once, against about 4.7 ms in the 47.8-minute run earlier that day,
-  and each start-up run (about 190,000 steps) took 2,236 to 2,521 s. In regulation the circuit takes
-  about 355 steps per 200 ns clock period, most of them within 20 ns of a clock edge; there a
+- **CI stopped at its two-hour limit.** CI's run of the soft-rail circuit on 2026-12-22 spent
+  6,517 s in the spec check and was stopped at 7,200 s, during the planted fault. A clean-clone run
+  here on the same circuit that day spent 6,397 s in the spec check: a time step of the whole
+  circuit took about 12 ms with eight runs at once, against about 4.7 ms in the 47.8-minute run
+  earlier that day, and each start-up run (about 190,000 steps) took 2,236 to 2,521 s. In
+  regulation the circuit takes about 355 steps per 200 ns clock period, most of them within 20 ns of a clock edge; there a
   third-difference estimate of the truncation error, taken from the saved nets, is largest on the
   phase outputs, which alternate by about 0.4 mV from step to step. Fix: ngspice's KLU solver (the
-  static run at tt, 3.6 V took 263 s against 362 s for the same steps, VOUT within 0.2 mV); the
-  static run stops at 10 us where the loop has settled from its preset (about 18,000 steps against
-  36,000) and runs on to 20 us only where it still slews; the start-up runs end at 100 us at 3.6 and
-  4.5 V, where VOUT settles by 25 us; the slow ramp ends 20 us after VOUT enters its window or after
+  static run at tt, 3.6 V took 263 s against 362 s for about the same number of steps, VOUT within
+  0.2 mV); the static run stops at 10 us where the loop has settled from its preset (17,700 to
+  19,500 steps against about 36,000) and runs on to 20 us only where it still slews; the start-up
+  runs end at 100 us at 3.6 and 4.5 V, where VOUT settles by 25 us; the slow ramp ends 20 us after VOUT enters its window or after
   the ramp's end, whichever is later. The next clean-clone CI run (2026-12-23) took 87.2 minutes,
   4,573 s of it in the spec check. Every row kept its status. The rating at tt, 3.6 V read -0.406 V
   against -0.489 V, the load-step rating at fast_hot, 2.7 V -0.062 V against -0.066 V, and VOUT at
@@ -225,6 +226,9 @@ Pump and clamp
   took 1,752 s for that run on the same day, so the latch is not in the circuit until the run time
   is brought down. The latch as tried also takes set and reset from the shifter's two sides, which
   can both read high while it flips; they should come from one side and its complement.
+  With the KLU solver (clean-clone CI run of 2026-12-23, 86bc83b) the same start-up gave -0.41 V:
+  phi2 ended at 17.203 us, vclamp rose from 0.68 to 1.68 V over the next 1 to 6 ns, with the top
+  plate still on VG (2.39 V), and the top plate reached 3.18 V against its well at 2.78 V.
 - **Top-plate well below VG at VIN 2.7 V (open).** XW's gate sits at sh while it is off, 0.15 V
   below VIN, and the kicked well, at VG + 0.2 V with VG near 2.9 V, is 0.59 V above it at fast_hot,
   2.7 V. XW then conducts below threshold through the lift, vw loses about 60 mV before the kick
@@ -233,7 +237,15 @@ Pump and clamp
   t2n rising before XW opened at the start of phi2 left a further few mV. Tried: XW's gate as a NAND
   of t2p and the delayed kick, so that XW opens one gate after phi2 starts, before sp and t2n move:
   -37 to -32 mV in the VIN step at tt, 4.5 V, and no gain at fast_hot, 2.7 V (-67 mV). Not kept.
-  The fix needs XW's off gate at or above the kicked well without drawing charge from it.
+  The fix needs XW's off gate at or above the kicked well without drawing charge from it. Read again
+  from the load step at fast_hot, 2.7 V, in the clean-clone CI run of 2026-12-23 (86bc83b): the
+  kick took vw to 0.224 V above VG, while sh, and with it XW's gate, sagged to 2.30 V (0.40 V below
+  VIN) as the kick rose. With its gate 0.58 to 0.84 V below vw, XW conducted, and vw fell to
+  0.171 V above VG within about 30 ns. The kick then fell in about 4 ns and left vw 58 to 64 mV
+  below VG for about 2 ns, until XW's gate came down. A gate driven
+  from VG, which sits above VIN at 2.7 V, would hold XW off, but it draws its gate charge from VG
+  each cycle (about 0.15 pC, estimated from XW's gate area, against about 0.8 pC for one of the
+  loop's 2 mV steps on CG's 400 pF); not tried.
 
 Follower core layout
 --------------------
