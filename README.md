@@ -110,7 +110,7 @@ make test
 
 ## Run times in CI
 
-The clean-clone CI run of commit 86bc83b on 2026-12-23 took 87.2 minutes (5,233 s) on 8 cores, with eight simulations at once: about 75 s for the tests, the layout, its extraction and the core's configuration, 4,573 s of spec check and 585 s for the planted divider fault, which reruns static_vout at every corner and was caught. That is under CI's two-hour limit but nearly three times the architecture's 30-minute aim. CI's run of the same circuit on 2026-12-22 was stopped at the two-hour limit after 6,517 s of spec check; in a clean-clone run here that day a time step of the whole circuit took about 12 ms with eight runs at once, against about 4.7 ms in a 47.8-minute run earlier that day. The run of 2026-12-23 took about 11 to 12 ms a step with eight runs at once; bench runs beside one to five others took 6.6 to 8.1 ms. Four changes brought the time down: ngspice's KLU solver, a static run that stops at 10 us where the loop has settled from its preset (every corner and mismatch sample did; the faulted runs went on to 20 us), start-up runs of 100 us at 3.6 and 4.5 V (120 us at 2.7 V), and a slow ramp that ends 20 us after VOUT enters its window or after the ramp's end (Design failures, Loop and benches). In regulation the circuit takes about 355 time steps per 200 ns clock period, most of them within 20 ns of a clock edge, and the nine start-up runs are about half of all simulation time. signoff/letdown_rail.toml sets patience = 2, twice signoff's tool time-outs, because each start-up run took 30 to 37 minutes here, past signoff's 30-minute limit.
+The clean-clone CI run of commit 86bc83b on 2026-12-23 took 87.2 minutes (5,233 s) on 8 cores, with eight simulations at once: about 75 s for the tests, the layout, its extraction and the core's configuration, 4,573 s of spec check and 585 s for the planted divider fault, which reruns static_vout at every corner and was caught. A second clean-clone run, of 97bfaeb, which changed only documents, comments and the pending list's reasons, took 85.9 minutes (4,242 s of spec check, 834 s for the fault) and gave the same table. That is under CI's two-hour limit but nearly three times the architecture's 30-minute aim. CI's run of the same circuit on 2026-12-22 was stopped at the two-hour limit after 6,517 s of spec check; in a clean-clone run here that day a time step of the whole circuit took about 12 ms with eight runs at once, against about 4.7 ms in a 47.8-minute run earlier that day. The run of 2026-12-23 took about 11 to 12 ms a step with eight runs at once; bench runs beside one to five others took 6.6 to 8.1 ms. Four changes brought the time down: ngspice's KLU solver, a static run that stops at 10 us where the loop has settled from its preset (every corner and mismatch sample did; the faulted runs went on to 20 us), start-up runs of 100 us at 3.6 and 4.5 V (120 us at 2.7 V), and a slow ramp that ends 20 us after VOUT enters its window or after the ramp's end (Design failures, Loop and benches). In regulation the circuit takes about 355 time steps per 200 ns clock period, most of them within 20 ns of a clock edge, and the nine start-up runs are about half of all simulation time. signoff/letdown_rail.toml sets patience = 2, twice signoff's tool time-outs, because each start-up run took 30 to 37 minutes here, past signoff's 30-minute limit.
 
 | Bench | Runs | Seconds per run |
 |---|---|---|
