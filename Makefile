@@ -3,7 +3,7 @@ CONFIG := signoff/letdown_rail.toml
 PYTHON ?= python3
 BLOCK_CORNERS := tt slow_cold fast_hot
 CROSSINGS := fast_cold fast_hot_low slow_hot
-BLOCK_BENCHES := follower_core comparator clock_gen pump startup startup_ramp bias
+BLOCK_BENCHES := follower_core comparator clock_gen pump startup startup_ramp bias noise
 
 MISMATCH_SAMPLES := 30
 MISMATCH_BENCHES := comparator_offset replica_offset

@@ -15,8 +15,10 @@ class WaveformError(Exception):
 
 # FILE READERS
 
-def read_wrdata(path):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, ordered=True):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    A nested DC sweep repeats its scale, so it is read with ordered=False."""
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"{path}: no such waveform file")
@@ -31,7 +33,7 @@ def read_wrdata(path):
     if data.ndim != 2 or data.shape[1] != len(names):
         raise WaveformError(f"{path}: {len(names)} names but rows of another width")
     time = data[:, 0]
-    if np.any(np.diff(time) < 0):
+    if ordered and np.any(np.diff(time) < 0):
         raise WaveformError(f"{path}: time runs backwards")
     return {name.lower(): data[:, i] for i, name in enumerate(names)}
 
