@@ -8,7 +8,7 @@ BLOCK_BENCHES := follower_core comparator clock_gen pump startup startup_ramp bi
 MISMATCH_SAMPLES := 30
 MISMATCH_BENCHES := comparator_offset replica_offset
 
-.PHONY: burst test pytest signoff blocks mismatch budget crossings block-crossings clean
+.PHONY: burst test pytest signoff blocks mismatch budget crossings block-crossings profile clean
 
 # MAIN JOB
 # the burst bench at typical, with a plot of VOUT through the burst
@@ -59,6 +59,15 @@ mismatch:
 
 budget: blocks mismatch
 	$(PYTHON) -m letdown.budget
+
+# ACTIVITY PROFILE
+# outside CI: the model bench at each corner, then the model through the profile
+PROFILE := tests/cases/activity_profile.toml
+
+profile:
+	signoff sim $(CONFIG) model --corner tt,slow_cold,fast_hot --out build/profile
+	$(PYTHON) -m letdown.profile $(PROFILE) build/activity_profile.png \
+	  $(foreach corner,tt slow_cold fast_hot,build/profile/spec/model/$(corner)/model_parameters.json)
 
 # CROSSINGS
 # outside CI: the whole circuit at the corner crossings, then the block benches there

@@ -13,6 +13,7 @@ set num_threads=1
 set filetype=binary
 save v(vout) v(vin) v(xdut.vg) v(xdut.vl) v(xdut.up)
 tran 1n 110u 0 5n
+rusage tranpoints
 write brownout.raw
 .endc
 .end

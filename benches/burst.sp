@@ -13,6 +13,7 @@ iburst vout 0 dc 0 pulse(0 10m 6u 1n 1n 1n 20n 100)
 set num_threads=1
 save v(vout) v(xdut.vg) v(xdut.vl) v(xdut.up) i(vin)
 tran 1n 9u 0 5n
+rusage tranpoints
 set wr_singlescale
 set wr_vecnames
 wrdata burst.dat v(vout) v(xdut.vg) v(xdut.vl) v(xdut.up) i(vin)

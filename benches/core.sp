@@ -59,6 +59,7 @@ alter rlh = 1g
 * 2 us to settle, then ten whole periods
 save v(vin) v(vout) v(vg)
 tran 2n 12u 0 2n
+rusage tranpoints
 set wr_singlescale
 set wr_vecnames
 wrdata core.dat v(vin) v(vout) v(vg)

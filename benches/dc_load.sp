@@ -13,6 +13,7 @@ istep vout 0 dc 0 pwl(0 0 6u 0 6.001u 9.9m)
 set num_threads=1
 save v(vout) v(xdut.vg) v(xdut.vl) v(xdut.up) i(vin)
 tran 1n 13u 0 5n
+rusage tranpoints
 set wr_singlescale
 set wr_vecnames
 wrdata dc_load.dat v(vout) v(xdut.vg) v(xdut.vl) v(xdut.up) i(vin)

@@ -14,6 +14,7 @@ istep vout 0 dc 0 pwl(0 0 6u 0 6.001u 10m 12u 10m 12.001u 0)
 set num_threads=1
 set filetype=binary
 tran 1n 18u 0 5n
+rusage tranpoints
 write load_step.raw
 .endc
 .end

@@ -12,6 +12,7 @@ iload vout 0 dc 5m
 set num_threads=1
 save v(vout) v(vin) v(xdut.vg) v(xdut.vl) v(xdut.up)
 tran 1n 16.2u 0 5n
+rusage tranpoints
 set wr_singlescale
 set wr_vecnames
 wrdata rejection.dat v(vout) v(vin) v(xdut.vg) v(xdut.vl) v(xdut.up)

@@ -20,6 +20,7 @@ rbg vout 0 18k
 set num_threads=1
 set filetype=binary
 tran 1n $&tstop 0 5n
+rusage tranpoints
 write startup.raw
 .endc
 .end

@@ -12,6 +12,7 @@ set num_threads=1
 set filetype=binary
 save v(vout) v(vin) v(xdut.vg) v(xdut.vl) v(xdut.up)
 tran 1n 1.08m 0 5n
+rusage tranpoints
 write startup_1ms.raw
 .endc
 .end

@@ -28,6 +28,7 @@ if t_enter < 199e-6
   stop when time > $&t_hold
   resume
 end
+rusage tranpoints
 write startup_ramp.raw
 .endc
 .end

@@ -26,6 +26,7 @@ if early < 0.25 | early > 0.75 | late < 0.25 | late > 0.75
   delete all
   resume
 end
+rusage tranpoints
 set wr_singlescale
 set wr_vecnames
 wrdata static.dat v(vout) v(xdut.vg) v(xdut.vl) v(xdut.up) i(vin)

@@ -13,6 +13,7 @@ vin vin 0 pwl(0 {vdd} 6u {vdd} 7u {7.2-vdd} 12u {7.2-vdd} 13u {vdd})
 set num_threads=1
 set filetype=binary
 tran 1n 18u 0 5n
+rusage tranpoints
 write vin_step.raw
 .endc
 .end

@@ -42,6 +42,9 @@ def deck(bench, folder, header, netlist, **params):
     return path
 
 
+TIME_POINTS = []
+
+
 def simulate(path):
     log = path.with_suffix(".log")
     with open(log, "w") as out:
@@ -49,6 +52,7 @@ def simulate(path):
     text = log.read_text(errors="replace")
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|aborted", text):
         raise ModelError(f"{path.name} failed, see {log}")
+    TIME_POINTS.extend(int(count) for count in re.findall(r"Transient timepoints = (\d+)", text))
     return text
 
 
@@ -252,6 +256,7 @@ def main():
     post.emit("halved_step_mv", 1e3 * abs(halved_low - model_low))
     post.emit("transistor_vout_min", transistor_low)
     post.emit("error_v", abs(model_low - transistor_low))
+    post.emit("tranpoints", sum(TIME_POINTS))
     return 0
 
 
