@@ -66,7 +66,7 @@ PROFILE := tests/cases/activity_profile.toml
 
 profile:
 	signoff sim $(CONFIG) model --corner tt,slow_cold,fast_hot --out build/profile
-	$(PYTHON) -m letdown.profile $(PROFILE) build/activity_profile.png \
+	$(PYTHON) -m letdown.profile $(PROFILE) build/activity_profile.png build/profile_table.rst \
 	  $(foreach corner,tt slow_cold fast_hot,build/profile/spec/model/$(corner)/model_parameters.json)
 
 # CROSSINGS

@@ -237,3 +237,80 @@ top of this page.
        a 1 ms ramp: release at VL 1.49, 1.59 and 1.38 V at tt, slow_cold and fast_hot. The
        whole-circuit 1 ms ramp ran once, at tt, on the circuit before the soft rails: in the window
        at 702.75 us against 1080 us (doc/crossings.rst).
+
+Review of the second circuit
+----------------------------
+
+The second circuit (soft rails, kicked top-plate well, drawn core with its merged extraction) was
+reviewed once it had landed, together with the plan for rebuilding the pump, clamp and startup.
+Its findings belong to that rebuild, which has not been made yet, so most rows are still open and
+name the run that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - R21
+     - The merged extraction counts each net's junction area twice, about 3 to 4 pF too much on VOUT.
+     - moderate
+     - Count each net's area once, with a test against the drawn diffusion.
+     - *Open.* A test of the merge on the CI extraction, then the burst rows.
+   * - R22
+     - The thin PMOS was held to the thin NMOS's 0.3 V forward limit; the native NMOS had no rating.
+     - moderate
+     - pfet_01v8 held to 0.1 V forward, nfet_05v0_nvt rated.
+     - *Open.* Ratings tests for both devices.
+   * - R23
+     - CI's CPU grows past a small machine: about 355 time points a clock period, 3.0 million in the
+       spec runs.
+     - serious
+     - Time points counted per run and budgeted (architecture, CPU time); leaner clock_gen.
+     - Every bench deck and the model bench now print their accepted time points (``rusage
+       tranpoints``). *Open*: the per-bench sum in the README and the leaner loop come with the
+       rebuild.
+   * - R24
+     - The load step's minimum is the thinnest window figure, and the budget does not stack on it.
+     - moderate
+     - make budget stacks control accuracy on the load step's minimum.
+     - *Open.* make budget.
+   * - R25
+     - Nodes that leave vss are kicked below it when their holder lets go first.
+     - serious
+     - A weak path holds each such node before its holder lets go.
+     - *Open.* Pump block bench margin_v at VIN 2.7 and 4.5 V.
+   * - R26
+     - A thick NMOS cannot pass VG with its body on vss.
+     - serious
+     - Native nfet_05v0_nvt switches with bootstrapped gates.
+     - *Open.* Pump block bench with 1.25 V phases at slow_cold; startup_low.
+   * - R27
+     - The VG bootstrap takes charge from CG each cycle.
+     - serious
+     - The charge counted in the steps, kept within 20% up against down.
+     - *Open.* Pump block bench net steps; the model bench prints the up and down steps at each
+       corner (1.85 to 2.00 mV up, 1.58 to 2.81 mV down on the present pump).
+   * - R28
+     - The first clock edges come while thick devices gated from VL are still off.
+     - serious
+     - en from the startup holds every booster low until VL passes about 1.15 V.
+     - *Open.* Start-up rows' margin_v; slow-ramp row.
+   * - R29
+     - The time-point table did not close.
+     - moderate
+     - A table with the faults and a 16% reserve.
+     - *Open.* The README's sum per bench, with the rebuild.
+   * - R30
+     - The static bench's operating point converges only through ngspice's transient fallback.
+     - moderate
+     - Every latch gets a defined start.
+     - *Open.* signoff's note gone from the CI log.
+   * - R31
+     - Start-up into a 10 mA resistive load at VIN 2.7 V takes 92.5 us at slow_cold.
+     - serious
+     - A pump up slew of about 10 mV/us at slow_cold 2.7 V, or a faster precharge.
+     - *Open.* Start-up into 10 mA at 2.7 and 3.6 V with the crossings.

@@ -358,3 +358,20 @@ slow_cold, 2.7 V, overshot its rails by 15 to 160 mV in a block run, and the mar
 at a 1.8 V rail. The soft rails answer this in the pump and clamp by keeping every logic drain
 inside its substrate and well by more than its kick, and the node caps answer it in clock_gen and
 the comparator.
+
+Behavioural model
+-----------------
+
+- **The loop swung further than one comparator with a single trip level allows.** In the model
+  bench's loop run at tt, 3.6 V, the free-running loop took four to five decisions in a row each way,
+  VG swinging about 10 mV, where a comparator with one trip level and one period of latency
+  reverses within two steps. Cause: the decision reverses only once VL at the strobe has passed
+  the trip level by about 1 mV either way, 1.7 to 2.4 mV of hysteresis over the three corners, from
+  the lag of the divider tap and the comparator's memory of its last decision. Fix: the model's
+  comparator has a trip level and a hysteresis, both read from the loop run's reversals.
+- **The planted pump fault also costs quiescent current.** With the pump capacitor four times too
+  large, the static runs at typical drew 348.6 to 361.5 uA over VIN, against the 350 uA row, and the
+  limit cycle reached 21.1 to 23.3 mV at 3.6 and 4.5 V, against 20 mV (``signoff sim`` of static and
+  model on a patched copy, 2026-12-23). The fault's entry names the limit cycle row, which is what
+  the step size moves first.
+
