@@ -4,7 +4,7 @@ letdown-rail datasheet
 letdown-rail is a capacitor-less series regulator in SKY130. It makes the 1.8 V core rail of a
 wearable sensor hub straight from a 2.7 to 4.5 V battery and holds VOUT within 1.62 to 1.98 V
 through 10 mA load bursts with 1 ns edges, with no capacitor outside the chip. A thick-oxide NMOS
-source follower on a gate capacitor of about 470 pF answers the load by itself. A clocked bang-bang
+source follower on a gate capacitor of about 400 pF answers the load by itself. A clocked bang-bang
 loop compares a matched replica follower against the 1.2 V reference once per 200 ns clock period
 and moves the gate by one charge-pump step of about 2 mV. The loop never senses VOUT, so nothing
 the load does can make it unstable.
@@ -176,8 +176,10 @@ block runs at the same corner, made by the model bench (``letdown/model_bench.py
 The model bench also runs the whole transistor circuit on the burst pattern and prints the
 difference of the two minima, which the specification holds to 25 mV at every corner. In the run
 named in the table the model came within the figures of the "Model against transistors" row. The
-bench prints every parameter it used, and the step it took again at half the time step moved the
-model's minimum by under 0.1 mV.
+bench prints every parameter it used, and the same run at half the time step moved the model's
+minimum by under 0.1 mV. The largest error, 10 mV at slow_cold, comes from the loop run settling
+VL 15 mV below the whole circuit there, which is not traced yet (Design failures, Behavioural
+model).
 
 Activity profile
 ----------------

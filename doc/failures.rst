@@ -178,7 +178,7 @@ Pump and clamp
   so the select came after the lift. Fix: narrow select gates.
 - **Stack node 0.15 V over sh in the whole circuit.** The keeper pulled up a node with only junction
   capacitance. Fix: 8 fF on each stack node.
-- **Clamp logic flipped while VIN ramped through 1.2 V.** It resolved below VTn + |VTp|, where its
+- **Clamp logic flipped while VIN ramped through 1.2 V.** It resolved below the sum of the NMOS and PMOS thresholds, where its
   nodes float. Fix: each capacitor behind a resistor returns to the rail its node takes in the
   power-up state, so the logic powers up already settled. The clamp now powers up selecting the down
   level, because with up selected the pump's own power-up pulled vclamp 1.7 mV below vss.
@@ -369,9 +369,18 @@ Behavioural model
   the trip level by about 1 mV either way, 1.7 to 2.4 mV of hysteresis over the three corners, from
   the lag of the divider tap and the comparator's memory of its last decision. Fix: the model's
   comparator has a trip level and a hysteresis, both read from the loop run's reversals.
-- **The planted pump fault also costs quiescent current.** With the pump capacitor four times too
-  large, the static runs at typical drew 348.6 to 361.5 uA over VIN, against the 350 uA row, and the
-  limit cycle reached 21.1 to 23.3 mV at 3.6 and 4.5 V, against 20 mV (``signoff sim`` of static and
-  model on a patched copy, 2026-12-23). The fault's entry names the limit cycle row, which is what
-  the step size moves first.
+- **The planted pump fault was not caught by the limit cycle row.** With the pump capacitor four
+  times too large, the static runs at typical gave a limit cycle of 16.5 to 23.2 mV over VIN and a
+  quiescent current of 348.6 to 361.5 uA, against 20 mV and 350 uA. The fault's first entry named
+  the limit cycle row, and the CI run of 8d445cb reported no catch: at slow_cold, 2.7 V, the faulted
+  loop took up decisions throughout the window, so that run gave no figure, and signoff counts a
+  row with a missing value as an error, not as a fail. Fix: the entry names the quiescent current
+  row, which runs at typical, 3.6 V alone and went from 333.3 to 352.8 uA in that run. The step
+  moves first, so the margin of the catch is thin (2.8 uA), which the fault's comment says.
+- **The model's loop run settles low at slow_cold.** In the CI run of 8d445cb the model bench's loop
+  run at slow_cold limit-cycled about VL = 1.815 V, where the whole circuit's static run at the
+  same corner and VIN settled at 1.831 V, so the model's settled VOUT sits 17 mV low and its burst
+  minimum 10 mV low. At tt and fast_hot the two agree within 2 mV. The loop run leaves out only the
+  startup and the bench's gate preset circuit, and its reference and clock are the rail's. Cause:
+  not traced. Fix: none yet; the model still meets its 25 mV row there.
 

@@ -322,8 +322,9 @@ class Model:
             h = min(LONGEST_STEP, STEP_PER_TAU * tau) * step_scale
             for wave in (load, vin):
                 corner, length = wave.segment_after(time)
-                h = min(h, corner - time if corner > time else h, length / STEPS_PER_RAMP * step_scale
-                        if wave.slope(time) else h)
+                h = min(h, corner - time)
+                if wave.slope(time):
+                    h = min(h, length / STEPS_PER_RAMP * step_scale)
             h = min(h, strobe - time, step_at - time, stop - time)
             h = max(h, 1e-15)
             vg, vout = self._rk4(time, h, vg, vout, vin, load)

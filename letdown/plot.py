@@ -57,11 +57,13 @@ def plot_burst(source, target, title="VOUT through the burst, typical corner"):
 
 
 def run_folder(spec, bench, corner, vdd, own):
-    name = corner if vdd == own else f"{corner}_vdd_{vdd}"
-    folder = Path(spec) / bench / name
-    if not folder.is_dir():
-        raise measure.WaveformError(f"{folder}: no such run")
-    return folder
+    """A run's folder, named with its VIN, or by the corner alone where VIN is the corner's own."""
+    names = [f"{corner}_vdd_{vdd}"] + ([corner] if vdd == own else [])
+    for name in names:
+        folder = Path(spec) / bench / name
+        if folder.is_dir():
+            return folder
+    raise measure.WaveformError(f"{Path(spec) / bench}: no run at {corner}, VIN {vdd} V")
 
 
 def plot_startup(spec, target):

@@ -46,7 +46,7 @@ Each block is one hand-written SPICE subcircuit under `cells/`, and `cells/letdo
 
 ## Results
 
-Every figure below is from `signoff run signoff/letdown_rail.toml` as `.ci/run` ran it on a clean clone of commit 86bc83b on 2026-12-23, on the circuit with the soft rails and ngspice's KLU solver (its build/signoff/letdown_rail/spec/table.md, copied here). In every row the follower core is simulated as its merged extraction from the drawn layout (`make extract`), and the other blocks as transistor schematics with estimated wire loads, which is why signoff labels each status "on the schematic". Rows marked (extracted core) are therefore judged on the extracted core, and the others on the same netlist.
+Every figure below is from `signoff run signoff/letdown_rail.toml` as `.ci/run` ran it on a clean clone of commit 8d445cb on 2026-12-23 (its build/signoff/letdown_rail/spec/table.md, copied here). In every row the follower core is simulated as its merged extraction from the drawn layout (`make extract`), and the other blocks as transistor schematics with estimated wire loads, which is why signoff labels each status "on the schematic". Rows marked (extracted core) are therefore judged on the extracted core, and the others on the same netlist. The behavioural model's row compares the model with that same netlist.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -62,7 +62,7 @@ Every figure below is from `signoff run signoff/letdown_rail.toml` as `.ci/run` 
 | Time from the start of a 0 to 3.6 V, 10 us VIN ramp until VOUT enters 1.62 to 1.98 V and stays | at most 80 | 25.204 | us | slow_cold vdd=3.6 | 15.93 | 25.204 | met on the schematic |
 | Least margin of any device to its voltage rating, VIN ramped to 4.5 V | at least 0 | -0.18263 | V | slow_cold vdd=4.5 | -0.18263 | -0.07794 | missed on the schematic |
 | 1 MHz rejection from VIN to VOUT, 100 mV on 3.6 V, 5 mA load, in transient | at least 26 | 29.82 | dB | fast_hot vdd=3.6 | 29.82 | 30.904 | met on the schematic |
-| Behavioural model against the transistors: minimum VOUT on the burst pattern | at most 0.025 |  | V |  |  |  | not measured |
+| Behavioural model against the transistors: minimum VOUT on the burst pattern | at most 0.025 | 0.010011 | V | slow_cold | 0.00033583 | 0.010011 | met on the schematic |
 | DC droop from 100 uA to 10 mA load | at most 0.1 | 0.15382 | V | fast_hot | 0.11649 | 0.15382 | missed on the schematic (stretch) |
 | Limit-cycle ripple at 100 uA load, peak to peak | at most 0.01 | 0.0094048 | V | tt vdd=3.6 | 0.0044057 | 0.0094048 | met on the schematic (stretch) |
 | Time from the start of a 0 to 2.7 V, 10 us VIN ramp until VOUT enters 1.62 to 1.98 V and stays | at most 80 | 77.572 | us | slow_cold vdd=2.7 | 36.535 | 77.572 | met on the schematic |
@@ -76,9 +76,13 @@ Every figure below is from `signoff run signoff/letdown_rail.toml` as `.ci/run` 
 | VOUT maximum through a 10 mA load applied and released in 1 ns | at most 1.98 | 1.8398 | V | fast_hot vdd=4.5 | 1.8363 | 1.8398 | met on the schematic |
 | Least margin of any device to its voltage rating through the load step | at least 0 | -0.062114 | V | fast_hot vdd=2.7 | -0.062114 | -0.001407 | missed on the schematic |
 
-The last ten rows are the project's own: start-up from the lowest supply and from a 100 us ramp, the device rating at 2.7 and 3.6 V, and VIN and load steps. Six binding rows are open and listed in `signoff/pending`. The five rating rows miss by 1.4 mV to 0.41 V (0.27 to 0.38 V before the soft rails), and margins are read to the simulator's resolution. In start-up the pump's top plate rises above its well while vclamp sits above VG, by 0.41 V once at tt, 3.6 V (0.49 V with ngspice's default solver in the CI run of 2026-12-22 on the same circuit, so the size of this event moved with the solver alone), and the comparator's output PMOS and the pump's logic at the first clock edges are next; in the VIN step the startup's RC drive nodes are left above a falling VIN; in the load step the top plate sits up to 62 mV above its well at VIN 2.7 V. The model's agreement is open because the behavioural model is not built yet. The DC droop stretch row is not met (133 to 155 mV). startup_low still meets its row, but at 77.6 us at slow_cold it has moved from 62.7 us away from the 60 us aim.
+The last ten rows are the project's own: start-up from the lowest supply and from a 100 us ramp, the device rating at 2.7 and 3.6 V, and VIN and load steps. Five binding rows are open and listed in `signoff/pending`, all of them device ratings. They miss by 1.4 mV to 0.41 V, and margins are read to the simulator's resolution. In start-up the pump's top plate rises above its well while vclamp sits above VG, by 0.41 V once at tt, 3.6 V, and the comparator's output PMOS and the pump's logic at the first clock edges are next. In the VIN step the startup's RC drive nodes are left above a falling VIN, and in the load step the top plate sits up to 62 mV above its well at VIN 2.7 V. The DC droop stretch row is not met (116 to 154 mV), and the datasheet says why. startup_low still meets its row, but at 77.6 us at slow_cold it is far from the 60 us aim.
+
+The behavioural model matches the transistors' burst minimum within 0.3, 10.0 and 0.6 mV at tt, slow_cold and fast_hot, against 25 mV. The planted divider fault (tapped one segment off) was caught by static_vout in the same run. The second circuit fault, the pump capacitor drawn four times too large, was first aimed at limit_cycle and was not caught, because at slow_cold, 2.7 V the faulted loop never settles and gives no figure (Design failures, Behavioural model). It is now aimed at the quiescent current row, which it moved from 333.3 to 352.8 uA in that run. In a run of the model bench on a copy with that fault the model's up step moved from 2.0 to 6.1 mV at tt. At slow_cold the model's loop run settles VL 15 mV below the whole circuit's static run (1.815 against 1.831 V), which is most of the model's 10 mV there. The cause is not traced yet.
 
 The core's own configuration, `signoff run signoff/follower_core.toml`, passed in the same run: zero DRC errors in KLayout and Magic, an LVS match, core_rejection 33.28 to 34.56 dB against at least 26 dB, a VIN-to-VG capacitance of 9.20 to 9.81 pF against a goal of 10.1 pF, and its layout fault caught by LVS.
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure of the run with min, typ and max over the corners and its source, the typical curves, the behavioural model and the activity profile.
 
 The error budget (`make budget`, run on 2026-12-22 from the block benches at tt, slow_cold and fast_hot and from `make mismatch`) takes the comparator and replica mismatch terms from 30 fixed-seed samples at typical. The comparator's input offset had a mean of -0.30 mV and a sigma of 1.86 mV, and the replica against the main follower a mean of -0.27 mV and a sigma of 0.16 mV. Control accuracy then comes to 15.6 to 16.3 mV, and the worst stack with the held-gate burst droop is 1.7067 V at fast_hot, 87 mV above the window.
 
@@ -88,7 +92,7 @@ The layout plot is made by `layout/plot_layout.py` from the GDS that `make layou
 
 ![VOUT and VG through the burst at the typical corner](doc/burst_tt.png)
 
-The plot is from `make burst` (the burst bench at tt, 3.6 V) of 2026-12-22. The gate preset is released at 1 us, and the loop then toggles VG in steps of about 2 mV. The burst starts at 6 us. VG falls about 20 mV through the burst, faster than the loop's up steps restore it, so the burst minimum (1.721 V) comes near its end, and the loop brings VG back up during the microsecond of recovery.
+The plot is from `make burst` (the burst bench at tt, 3.6 V) of 2026-12-23, with one pulse enlarged. The gate preset is released at 1 us, and the loop then toggles VG in steps of about 2 mV. The burst starts at 6 us. VG falls through the burst faster than the loop's up steps restore it, so the burst minimum (1.7365 V) comes near its end, and the loop brings VG back up during the microsecond of recovery.
 
 ## Running it
 
@@ -106,22 +110,25 @@ The tests run pytest on the measurement code and then `signoff run signoff/letdo
 make test
 ```
 
-`make layout` draws the follower core into build/gds/follower_core.gds and `make extract` builds the merged extraction that every row simulates; `make test` runs both first. `make blocks` runs the block benches under `benches/blocks/` at tt, slow_cold and fast_hot, `make mismatch` runs the comparator offset and replica benches over 30 fixed seeds at typical and prints the mean and sigma of each, and `make budget` prints the error budget from both. `make crossings` runs the whole-circuit row benches at the corner crossings and `make block-crossings` the block benches there (both outside CI). After a change to the cells, `python3 -m letdown.nets` rewrites the list of nets that the start-up and event benches save, and `python3 -m letdown.bench_saves benches/blocks/pump.sp benches/blocks/pump_low.sp benches/blocks/pump_startup.sp` the saved nets and well-current loop of the pump's block benches.
+`make layout` draws the follower core into build/gds/follower_core.gds and `make extract` builds the merged extraction that every row simulates; `make test` runs both first. `make blocks` runs the block benches under `benches/blocks/` at tt, slow_cold and fast_hot, `make mismatch` runs the comparator offset and replica benches over 30 fixed seeds at typical and prints the mean and sigma of each, and `make budget` prints the error budget from both. `make crossings` runs the whole-circuit row benches at the corner crossings and `make block-crossings` the block benches there (both outside CI). `make profile` runs the model bench at the three corners and records the activity profile of `tests/cases/activity_profile.toml` with the behavioural model (outside CI). The datasheet's table is written by `python3 -m letdown.datasheet` from a run's spec folder and the noise block bench, and its curves by `python3 -m letdown.plot` and `python3 -m letdown.profile`, each with its usage in its docstring. After a change to the cells, `python3 -m letdown.nets` rewrites the list of nets that the start-up and event benches save, and `python3 -m letdown.bench_saves benches/blocks/pump.sp benches/blocks/pump_low.sp benches/blocks/pump_startup.sp` the saved nets and well-current loop of the pump's block benches.
 
 ## Run times in CI
 
-The clean-clone CI run of commit 86bc83b on 2026-12-23 took 87.2 minutes (5,233 s) on 8 cores, with eight simulations at once: about 75 s for the tests, the layout, its extraction and the core's configuration, 4,573 s of spec check and 585 s for the planted divider fault, which reruns static_vout at every corner and was caught. A second clean-clone run, of 97bfaeb, which changed only documents, comments and the pending list's reasons, took 85.9 minutes (4,242 s of spec check, 834 s for the fault) and gave the same table. That is under CI's two-hour limit but nearly three times the architecture's 30-minute aim. CI's run of the same circuit on 2026-12-22 was stopped at the two-hour limit after 6,517 s of spec check; in a clean-clone run here that day a time step of the whole circuit took about 12 ms with eight runs at once, against about 4.7 ms in a 47.8-minute run earlier that day. The run of 2026-12-23 took about 11 to 12 ms a step with eight runs at once; bench runs beside one to five others took 6.6 to 8.1 ms. Four changes brought the time down: ngspice's KLU solver, a static run that stops at 10 us where the loop has settled from its preset (every corner and mismatch sample did; the faulted runs went on to 20 us), start-up runs of 100 us at 3.6 and 4.5 V (120 us at 2.7 V), and a slow ramp that ends 20 us after VOUT enters its window or after the ramp's end (Design failures, Loop and benches). In regulation the circuit takes about 355 time steps per 200 ns clock period, most of them within 20 ns of a clock edge, and the nine start-up runs are about half of all simulation time. signoff/letdown_rail.toml sets patience = 2, twice signoff's tool time-outs, because each start-up run took 30 to 37 minutes here, past signoff's 30-minute limit.
+The clean-clone CI run of commit 8d445cb on 2026-12-23 took 30.9 minutes (1,852 s) on 8 cores here, with eight simulations at once: 1,428 s of spec check, 376 s for the two planted circuit faults, and the rest for the tests, the layout, its extraction and the core's configuration. It ended in SIGNOFF FAIL on the faults check alone, because the pump fault's first entry was not caught (see Results), and the entry was then changed. The same circuit took 87 minutes in the project's own runs of 86bc83b a day earlier, on a host where a time step took about three times as long.
 
-| Bench | Runs | Seconds per run |
-|---|---|---|
-| startup | 9 | 1,778 to 2,217 |
-| startup_ramp | 3 | 956 to 1,062 |
-| static | 29 | 180 to 281 |
-| static, planted fault | 9 | 231 to 396 |
-| burst | 7 | 169 to 209 |
-| dc_load | 3 | 240 to 337 |
-| rejection | 3 | 292 to 394 |
-| vin_step | 6 | 304 to 422 |
-| load_step | 6 | 241 to 336 |
+The time points are the accepted transient time points that each run prints (`rusage tranpoints`), summed per bench from the run folders under build/signoff/letdown_rail/spec. The model bench's figure adds its loop run and its whole-circuit burst. Seconds per run are taken from the time each run's deck was written to the last write of its log.
 
-Seconds per run are taken from the time each run's deck was written to the time its measurement was started, in that run's folders under build/signoff/letdown_rail, with eight runs sharing the machine.
+| Bench | Runs | Seconds per run | Time points per run | Time points in all |
+|---|---|---|---|---|
+| startup | 9 | 523 to 618 | 213,526 to 260,691 | 2,106,108 |
+| startup_ramp | 3 | 284 to 336 | 130,608 to 152,416 | 424,061 |
+| static | 29 | 63 to 80 | 23,426 to 27,973 | 754,381 |
+| burst | 7 | 63 to 74 | 22,825 to 26,407 | 171,981 |
+| dc_load | 3 | 79 to 87 | 30,731 to 35,464 | 99,170 |
+| rejection | 3 | 93 to 107 | 37,820 to 44,305 | 123,366 |
+| vin_step | 6 | 102 to 125 | 42,209 to 49,583 | 274,827 |
+| load_step | 6 | 105 to 124 | 42,170 to 50,226 | 276,790 |
+| model | 3 | 115 to 128 | 46,913 to 52,603 | 149,055 |
+| all spec runs | 69 | | | 4,379,739 |
+
+The spec runs alone take 4.4 million time points, more than twice the architecture's budget of 2.0 million with the faults (aim 1.5 million), and the model bench takes about 50,000 a run against the 30,000 planned. The start-up runs are about half of the total. The count comes down with the rebuilt pump, clamp and startup and a leaner clock_gen, which are the next work. signoff/letdown_rail.toml keeps patience = 2 until every run fits signoff's own time-outs on any host.
