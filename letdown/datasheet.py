@@ -44,6 +44,19 @@ def runs(spec, bench):
     return found
 
 
+def samples(spec, bench, name):
+    """One figure over the fixed-seed mismatch samples of a bench."""
+    found = []
+    for log in sorted(Path(spec).glob(f"{bench}/*_sample_*/post.log")):
+        figures = mismatch.figures(log)
+        if name not in figures:
+            raise DatasheetError(f"{log}: no figure {name}")
+        found.append(figures[name])
+    if not found:
+        raise DatasheetError(f"{Path(spec) / bench}: no mismatch samples")
+    return found
+
+
 def values(table, name, vdd=None, corners=CORNERS):
     chosen = [figures[name] for (corner, supply), figures in table.items()
               if name in figures and corner in corners and (vdd is None or supply == vdd)]
@@ -77,6 +90,8 @@ def rows(spec, noise_folder):
     lines = [
         line("Static VOUT", "100 uA, VIN 2.7 to 4.5 V", values(static, "vout"), typical(static, "vout"),
              "V", EXTRACTED, digits=4),
+        line("Static VOUT, mismatch", "fixed-seed samples at typical, VIN 2.7 and 4.5 V",
+             samples(spec, "static", "vout"), None, "V", EXTRACTED, digits=4),
     ]
     regulation = []
     for corner in CORNERS:

@@ -132,9 +132,11 @@ def loop_figures(folder, static_vl):
     # STEPS
     # VG half a period after the step, over the forced runs less their first two periods
     settled = (step_time + CLOCK_PERIOD / 2) % CLOCK_PERIOD
+
     def run_of(start, stop):
         values, _ = strobe_samples(time, vg, settled, start + 2 * CLOCK_PERIOD, stop)
         return (values[-1] - values[0]) / (len(values) - 1)
+
     step_up = run_of(FORCED_UP, FORCED_DOWN)
     step_down = -run_of(FORCED_DOWN, FREE)
 

@@ -48,6 +48,16 @@ def test_datasheet_reads_corner_runs(tmp_path):
     assert datasheet.values(runs, "vout", "2.7") == [1.81]
 
 
+def test_datasheet_reads_mismatch_samples(tmp_path):
+    for name, value in (("tt_vdd_2.7_sample_1", 1.821), ("tt_vdd_4.5_sample_2", 1.831), ("tt_vdd_2.7", 1.5)):
+        folder = tmp_path / "static" / name
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"vout = {value}\n")
+    assert sorted(datasheet.samples(tmp_path, "static", "vout")) == [1.821, 1.831]
+    with pytest.raises(datasheet.DatasheetError, match="no figure"):
+        datasheet.samples(tmp_path, "static", "iq_ua")
+
+
 def test_datasheet_missing_bench_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="no runs"):
         datasheet.runs(tmp_path, "burst")
