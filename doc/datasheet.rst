@@ -100,7 +100,8 @@ where each figure comes from:
 - *model*: the behavioural model, fitted at the corner from the model bench's block runs.
 
 The table is written by ``python3 -m letdown.datasheet`` from the run named at its top, and the
-noise rows from ``make blocks`` (``benches/blocks/noise.sp``) of the same day.
+noise rows from the noise block bench (``benches/blocks/noise.sp``, run by ``benches/blocks/run``
+at the three corners as ``make blocks`` runs it) of 2026-12-23.
 
 .. include:: datasheet_table.rst
 
@@ -128,8 +129,9 @@ Typical curves
 
 .. figure:: burst_tt.png
 
-   VOUT and VG through the burst at the typical corner, and one pulse enlarged. From ``make
-   burst`` (the burst bench at tt, 3.6 V) of 2026-12-23, plotted by ``python3 -m letdown.plot``.
+   VOUT and VG through the burst at the typical corner, and one pulse enlarged. From the burst
+   bench at tt, 3.6 V, run by ``signoff sim`` as ``make burst`` runs it on 2026-12-23, plotted by
+   ``python3 -m letdown.plot``.
 
 .. figure:: startup_tt.png
 
@@ -138,15 +140,16 @@ Typical curves
 
 .. figure:: vout_load.png
 
-   Settled VOUT against DC load at each corner, from the behavioural model fitted by the model
-   bench runs of 2026-12-23 (``signoff sim signoff/letdown_rail.toml model`` at the three corners),
-   plotted by ``python3 -m letdown.plot load``. The transistors give the 10 mA points in the table.
+   Settled VOUT against DC load at each corner, from the behavioural model as the model bench
+   fitted it in the run named in the table, plotted by ``python3 -m letdown.plot load``. The
+   transistors give the 10 mA points in the table.
 
 .. figure:: vout_vin.png
 
    Static VOUT at 100 uA against VIN. Points are the static runs of the run named in the table,
-   lines the behavioural model of the same model bench runs, plotted by ``python3 -m letdown.plot
-   supply``.
+   lines the behavioural model from the same run's model bench, plotted by ``python3 -m
+   letdown.plot supply``. At slow_cold the model sits 17 mV low (Design failures, Behavioural
+   model).
 
 .. figure:: activity_profile.png
 
@@ -188,7 +191,8 @@ Activity profile
 sensor samples at 1 mA for 20 us, 20 us of the 10 mA burst pattern, and a 200 us radio packet
 that sags VIN from 3.6 to 3.1 V with 1 us edges while the core draws 2 mA. ``make profile`` runs
 the model bench at the three corners and records the profile with the model. The figures below
-come from the model bench runs named above, through ``python3 -m letdown.profile``. The pump steps
-are those measured at each corner's own VIN.
+come from the model bench's runs in the run named in the table, through ``python3 -m
+letdown.profile``. The pump steps are those measured at each corner's own VIN. The efficiency
+counts the output power delivered to the load against the power drawn from VIN.
 
 .. include:: profile_table.rst

@@ -135,7 +135,8 @@ def main(argv):
         print(f"error: profile: {error}", file=sys.stderr)
         return 1
     plot(curves, argv[2])
-    Path(argv[3]).write_text(table(results, Path(argv[4]).parent.parent.as_posix()))
+    source = Path(argv[4]).parent.parent.as_posix()
+    Path(argv[3]).write_text(table(results, source[source.find("build/"):] if "build/" in source else source))
     return 0
 
 

@@ -114,7 +114,7 @@ make test
 
 ## Run times in CI
 
-The clean-clone CI run of commit 8d445cb on 2026-12-23 took 30.9 minutes (1,852 s) on 8 cores here, with eight simulations at once: 1,428 s of spec check, 376 s for the two planted circuit faults, and the rest for the tests, the layout, its extraction and the core's configuration. It ended in SIGNOFF FAIL on the faults check alone, because the pump fault's first entry was not caught (see Results), and the entry was then changed. The same circuit took 87 minutes in the project's own runs of 86bc83b a day earlier, on a host where a time step took about three times as long.
+The clean-clone CI run of commit 8d445cb on 2026-12-23 took 30.9 minutes (1,852 s) on 8 cores here, with eight simulations at once: 1,428 s of spec check, 376 s for the two planted circuit faults, and the rest for the tests, the layout, its extraction and the core's configuration. It ended in SIGNOFF FAIL on the faults check alone, because the pump fault's first entry was not caught (see Results), and the entry was then changed. The same circuit took 87 minutes in the project's own CI run of 86bc83b earlier the same day, on a host where each start-up run took 1,778 to 2,217 s against 523 to 618 s here.
 
 The time points are the accepted transient time points that each run prints (`rusage tranpoints`), summed per bench from the run folders under build/signoff/letdown_rail/spec. The model bench's figure adds its loop run and its whole-circuit burst. Seconds per run are taken from the time each run's deck was written to the last write of its log.
 
