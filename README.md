@@ -114,7 +114,7 @@ make test
 
 ## Run times in CI
 
-The clean-clone CI run of commit 8d445cb on 2026-12-23 took 30.9 minutes (1,852 s) on 8 cores here, with eight simulations at once: 1,428 s of spec check, 376 s for the two planted circuit faults, and the rest for the tests, the layout, its extraction and the core's configuration. It ended in SIGNOFF FAIL on the faults check alone, because the pump fault's first entry was not caught (see Results), and the entry was then changed. The same circuit took 87 minutes in the project's own CI run of 86bc83b earlier the same day, on a host where each start-up run took 1,778 to 2,217 s against 523 to 618 s here.
+The clean-clone CI run of commit 8d445cb on 2026-12-23 took 30.9 minutes (1,852 s) on 8 cores here, with eight simulations at once: 1,428 s of spec check, 376 s for the two planted circuit faults, and the rest for the tests, the layout, its extraction and the core's configuration. It ended in SIGNOFF FAIL on the faults check alone, because the pump fault's first entry was not caught (see Results), and the entry was then changed. A second clean-clone run, of 82c542c with the entry aimed at the quiescent current row, passed in 30.0 minutes (1,802 s, 366 s of it for the faults, both caught, the pump fault with 352.8 uA at typical) and gave the same table to the last digit; the commit after it changes only this sentence. The same circuit took 87 minutes in the project's own CI run of 86bc83b earlier the same day, on a host where each start-up run took 1,778 to 2,217 s against 523 to 618 s here.
 
 The time points are the accepted transient time points that each run prints (`rusage tranpoints`), summed per bench from the run folders under build/signoff/letdown_rail/spec. The model bench's figure adds its loop run and its whole-circuit burst. Seconds per run are taken from the time each run's deck was written to the last write of its log.
 
