@@ -20,6 +20,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from letdown import measure
+from letdown.datasheet import OWN_VDD
 from letdown.model import BACKGROUND_LOAD, Core, ModelError, Parameters
 
 WINDOW = (1.62, 1.98)
@@ -84,7 +85,7 @@ def plot_startup(spec, target):
 
 
 def corner_vdd(parameters):
-    return {"tt": 3.6, "slow_cold": 2.7, "fast_hot": 4.5}[parameters.corner]
+    return float(OWN_VDD[parameters.corner])
 
 
 def plot_load(target, sources):
