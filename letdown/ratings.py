@@ -13,12 +13,13 @@ from letdown.measure import WaveformError
 # (vds, gate to any terminal, bulk junction forward, bulk junction reverse), magnitudes
 MOS_RATINGS = {
     "nfet_01v8": (1.95, 1.95, 0.3, 1.95),
-    "pfet_01v8": (1.95, 1.95, 0.3, 1.95),
+    "pfet_01v8": (1.95, 1.95, 0.1, 1.95),
     "nfet_01v8_lvt": (1.95, 1.95, 0.3, 1.95),
-    "pfet_01v8_lvt": (1.95, 1.95, 0.3, 1.95),
-    "pfet_01v8_hvt": (1.95, 1.95, 0.3, 1.95),
+    "pfet_01v8_lvt": (1.95, 1.95, 0.1, 1.95),
+    "pfet_01v8_hvt": (1.95, 1.95, 0.1, 1.95),
     "nfet_g5v0d10v5": (11.0, 5.5, 0.0, 5.5),
     "pfet_g5v0d10v5": (11.0, 5.5, 0.0, 5.5),
+    "nfet_05v0_nvt": (5.5, 5.5, 0.3, 5.5),
 }
 MIM_RATING = 5.0
 KIT_PREFIX = "sky130_fd_pr__"

@@ -141,3 +141,32 @@ def test_command_line_labels_each_cell(monkeypatch, capsys):
     out = capsys.readouterr().out
     assert "rating_case = ramp_xdut.xp" in out and "rating_case = ramp_xdut.xh" in out
     assert out.index("ramp_xdut.xp") < out.index("margin_v = ") < out.index("ramp_xdut.xh")
+
+
+def single_device(tmp_path, model):
+    deck = tmp_path / "single.sp"
+    deck.write_text(f"single device\nxm d g s b sky130_fd_pr__{model} w=1 l=1\n.end\n")
+    return ratings.flatten(deck)
+
+
+def test_thin_pmos_allows_a_tenth_of_a_volt_forward_and_no_more(tmp_path):
+    devices = single_device(tmp_path, "pfet_01v8")
+    bias = {"d": np.array([1.85]), "g": np.array([1.8]), "s": np.array([1.8]), "b": np.array([1.8])}
+    (margin, _, pair), _ = ratings.least_margin(devices, bias)
+    assert pair == "bd forward" and margin == pytest.approx(0.05)
+    bias["d"] = np.array([1.95])
+    (margin, _, pair), _ = ratings.least_margin(devices, bias)
+    assert pair == "bd forward" and margin == pytest.approx(-0.05)
+
+
+def test_native_nmos_is_rated_to_five_and_a_half_volts_and_a_third_of_a_volt_forward(tmp_path):
+    devices = single_device(tmp_path, "nfet_05v0_nvt")
+    bias = {"d": np.array([5.0]), "g": np.array([3.0]), "s": np.array([-0.2]), "b": np.array([0.0])}
+    (margin, _, pair), _ = ratings.least_margin(devices, bias)
+    assert pair == "bs forward" and margin == pytest.approx(0.1)
+    bias["d"] = np.array([5.6])
+    (margin, _, pair), _ = ratings.least_margin(devices, bias)
+    assert pair == "ds" and margin == pytest.approx(-0.3)
+    bias = {"d": np.array([1.0]), "g": np.array([5.8]), "s": np.array([1.0]), "b": np.array([0.0])}
+    (margin, _, pair), _ = ratings.least_margin(devices, bias)
+    assert pair == "gb" and margin == pytest.approx(-0.3)
