@@ -135,12 +135,14 @@ def corner_budget(corner):
     control = sum(systematic.values()) + math.sqrt(sum(v * v for v in random.values()))
     droop = 1e-3 * need(follower, "burst_droop_mv", where)
     rise = 1e-3 * need(follower, "burst_rise_mv", where)
+    step_droop = 1e-3 * need(follower, "step_droop_mv", where)
     cgd_path = 10 ** (need(follower, "vg_from_vin_db", where) / 20) * gain * LOOP_TERM
     gds_path = 10 ** (-need(follower, "rejection_gds_db", where) / 20)
     return {
         "corner": corner, "nominal": vout, "systematic": systematic, "random": random, "sources": sources,
-        "control": control, "droop": droop, "rise": rise,
+        "control": control, "droop": droop, "rise": rise, "step_droop": step_droop,
         "worst_low": vout - control - droop, "worst_high": vout + control + rise,
+        "worst_step_low": vout - control - step_droop,
         "cgd_path_db": -20 * math.log10(cgd_path), "gds_path_db": -20 * math.log10(gds_path),
         "rejection_db": -20 * math.log10(cgd_path + gds_path),
     }
@@ -157,9 +159,14 @@ def report(budgets):
         lines.append(f"  {'burst droop (held gate)':34s} {1e3 * b['droop']:7.2f} mV")
         lines.append(f"  worst stack {b['worst_low']:.4f} to {b['worst_high']:.4f} V "
                      f"against {WINDOW_LOW} to {WINDOW_HIGH} V")
+        lines.append(f"  {'load step droop (held gate)':34s} {1e3 * b['step_droop']:7.2f} mV")
+        lines.append(f"  load step stack {b['worst_step_low']:.4f} V")
         lines.append(f"  rejection paths: Cgd with loop {b['cgd_path_db']:.1f} dB, "
                      f"output conductance {b['gds_path_db']:.1f} dB, in phase {b['rejection_db']:.1f} dB")
     worst = min(budgets, key=lambda b: b["worst_low"] - WINDOW_LOW)
+    step = min(budgets, key=lambda b: b["worst_step_low"] - WINDOW_LOW)
+    lines.append(f"worst load step stack: {step['corner']}, {step['worst_step_low']:.4f} V, "
+                 f"{1e3 * (step['worst_step_low'] - WINDOW_LOW):.1f} mV above the window")
     lines.append(f"worst stack: {worst['corner']}, {worst['worst_low']:.4f} V, "
                  f"{1e3 * (worst['worst_low'] - WINDOW_LOW):.1f} mV above the window")
     return "\n".join(lines)

@@ -5,10 +5,11 @@ import pytest
 from letdown import budget
 
 
-def write_logs(root, corner, droop_mv, trip_mv=0.5, step_mv=1.5):
+def write_logs(root, corner, droop_mv, trip_mv=0.5, step_mv=1.5, step_droop_mv=150.0):
     figures = {
         "follower_core": {"follower_gain": 0.82, "vout_minus_vl_mv": 2.0, "burst_droop_mv": droop_mv,
-                          "burst_rise_mv": 0.1, "vg_from_vin_db": -34.0, "rejection_gds_db": 55.0},
+                          "burst_rise_mv": 0.1, "vg_from_vin_db": -34.0, "rejection_gds_db": 55.0,
+                          "step_droop_mv": step_droop_mv},
         "comparator": {"error_dc_rising_mv": trip_mv, "error_dc_falling_mv": -trip_mv},
         "pump": {"step_up_mv": step_mv, "step_down_mv": -step_mv},
     }
@@ -109,3 +110,21 @@ def test_garbled_sample_fails(tmp_path, monkeypatch):
     write_samples(tmp_path, "comparator_offset", "offset_mv", ["nan-ish", 1.0])
     with pytest.raises(budget.BudgetError):
         budget.corner_budget("tt")
+
+
+def test_load_step_stack_is_control_accuracy_on_the_step_droop(tmp_path, monkeypatch):
+    monkeypatch.setattr(budget, "BLOCKS", tmp_path)
+    write_logs(tmp_path, "tt", droop_mv=90.0, step_droop_mv=140.0)
+    b = budget.corner_budget("tt")
+    assert b["worst_step_low"] == pytest.approx(b["nominal"] - b["control"] - 0.140)
+
+
+def test_worst_load_step_stack_is_picked_in_both_orders(tmp_path, monkeypatch):
+    monkeypatch.setattr(budget, "BLOCKS", tmp_path)
+    # the burst is worse at tt, the load step at fast_hot
+    write_logs(tmp_path, "tt", droop_mv=120.0, step_droop_mv=130.0)
+    write_logs(tmp_path, "fast_hot", droop_mv=90.0, step_droop_mv=175.0)
+    for order in (("tt", "fast_hot"), ("fast_hot", "tt")):
+        lines = budget.report([budget.corner_budget(c) for c in order]).splitlines()
+        assert lines[-2].startswith("worst load step stack: fast_hot")
+        assert lines[-1].startswith("worst stack: tt")

@@ -17,6 +17,7 @@ iib vout 0 dc {ib}
 ibg vout 0 dc {iload}
 ivl vl 0 dc 39u
 iburst vout 0 dc 0 pulse(0 10m 1u 1n 1n 1n 20n 100)
+istep vout 0 dc 0
 
 .control
 set num_threads=1
@@ -85,5 +86,16 @@ echo "burst_droop_mv = $&burst_droop_mv"
 echo "burst_rise_mv = $&burst_rise_mv"
 echo "gate_sag_mv = $&gate_sag_mv"
 echo "vout_pre = $&vout_pre"
+
+* HELD-GATE LOAD STEP
+* 10 mA applied in 1 ns and held. The gate sags through Cgs and nothing restores it here, so the
+* minimum is the DC droop plus the whole sag, which the loop only starts to win back in the rows.
+alter @iburst[pulse] = [ 0 0 1u 1n 1n 1n 20n 100 ]
+alter @istep[pulse] = [ 0 10m 1u 1n 1n 10u 20u 1 ]
+tran 0.1n 4u 0 0.2n
+meas tran step_pre avg v(vout) from=0.8u to=1u
+meas tran step_min min v(vout) from=1u to=4u
+let step_droop_mv = 1000*(step_pre - step_min)
+echo "step_droop_mv = $&step_droop_mv"
 .endc
 .end
