@@ -102,6 +102,7 @@ layout:
 extract: layout
 	signoff extract -D merged= signoff/follower_core.toml follower_core
 	$(PYTHON) layout/merge_extraction.py build/extracted/follower_core.spice build/extracted/follower_core_merged.spice
+	$(LAYOUT_PYTHON) layout/drawn_diffusion.py build/gds/follower_core.gds build/extracted/follower_core_merged.spice
 
 clean:
 	rm -rf build

@@ -8,7 +8,6 @@ SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n"
             "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
 MOS_MODEL = re.compile(r"__(n|p)fet_")
-SUMMED = ("w", "ad", "as", "pd", "ps")
 
 
 def value(text):
@@ -48,11 +47,29 @@ def parse_mos(line):
     return drain, gate, source, bulk, model, parameters
 
 
+# JUNCTIONS
+# Magic gives every finger its share of the diffusion that it touches, and also gives one device
+# on some nets (a dummy finger) that whole net's diffusion. Summing both counted those nets twice,
+# so each net's area and perimeter are taken once and then shared out over its finger terminals.
+WHOLE_NET_FACTOR = 20.0
+
+
+def net_total(values):
+    """A net's junction total from the figures of its finger terminals."""
+    nonzero = sorted(v for v in values if v > 0)
+    if not nonzero:
+        return 0.0
+    median = nonzero[len(nonzero) // 2]
+    whole = [v for v in nonzero if v > WHOLE_NET_FACTOR * median]
+    return max(whole) if whole else sum(nonzero)
+
+
 def merge(text):
     """Return the netlist with every group of parallel MOS fingers as one device."""
     groups = {}
     order = []
     body = []
+    terminals = {}
     for line in logical_lines(text):
         device = parse_mos(line)
         if device is None:
@@ -67,21 +84,30 @@ def merge(text):
             parameters["pd"], parameters["ps"] = parameters.get("ps", 0.0), parameters.get("pd", 0.0)
         key = (model, drain, gate, source, bulk, round(parameters["l"], 6))
         if key not in groups:
-            groups[key] = {name: 0.0 for name in SUMMED} | {"nf": 0}
+            groups[key] = {"w": 0.0, "nf": 0, "d": 0, "s": 0}
             order.append(key)
         total = groups[key]
-        for name in SUMMED:
-            total[name] += parameters.get(name, 0.0)
+        total["w"] += parameters.get("w", 0.0)
         total["nf"] += int(round(parameters.get("nf", 1)))
+        total["d"] += 1
+        total["s"] += 1
+        for net, side in ((drain, "d"), (source, "s")):
+            areas, perimeters = terminals.setdefault(net, ([], []))
+            areas.append(parameters.get("a" + side, 0.0))
+            perimeters.append(parameters.get("p" + side, 0.0))
+
+    # each terminal's share of its net
+    share = {net: (net_total(a) / len(a), net_total(p) / len(p)) for net, (a, p) in terminals.items()}
 
     devices = []
     for index, key in enumerate(order):
         model, drain, gate, source, bulk, length = key
         total = groups[key]
+        ad, pd = (total["d"] * x for x in share[drain])
+        as_, ps = (total["s"] * x for x in share[source])
         devices.append(
             f"XM{index} {drain} {gate} {source} {bulk} {model} w={total['w']:.6g} l={length:.6g}"
-            f" nf={total['nf']} ad={total['ad']:.6g} as={total['as']:.6g}"
-            f" pd={total['pd']:.6g} ps={total['ps']:.6g}")
+            f" nf={total['nf']} ad={ad:.6g} as={as_:.6g} pd={pd:.6g} ps={ps:.6g}")
 
     # devices go right after the .subckt line, capacitors and the rest keep their places
     out = []

@@ -35,18 +35,44 @@ def test_value_suffixes():
     assert merge_extraction.value("1e-3") == pytest.approx(1e-3)
 
 
-def test_fingers_merge_with_their_junctions():
+def test_fingers_merge_with_each_net_counted_once():
     merged = merge_extraction.merge(EXTRACTED)
     mn, mr = devices(merged)
     assert mn[1:5] == ["vin", "vg", "vout", "vss"]
     sizes = parameters(mn)
     assert float(sizes["w"]) == pytest.approx(40)
     assert sizes["nf"] == "2"
-    assert float(sizes["ad"]) == pytest.approx(5 + 5100)
+    # vin's whole-net 5.1k is taken once and shared by its three finger terminals, not added
+    assert float(sizes["ad"]) == pytest.approx(2 * 5100 / 3)
+    assert float(parameters(mr)["ad"]) == pytest.approx(5100 / 3)
     assert float(sizes["as"]) == pytest.approx(10)
     assert float(sizes["ps"]) == pytest.approx(41)
     assert "m" not in sizes
     assert mr[1:5] == ["vin", "vg", "vl", "vss"]
+
+
+def test_net_total_takes_a_whole_net_figure_once_and_sums_shares_otherwise():
+    assert merge_extraction.net_total([5, 5, 7100, 5, 0]) == pytest.approx(7100)
+    assert merge_extraction.net_total([7100, 5, 5, 5]) == pytest.approx(7100)
+    assert merge_extraction.net_total([5, 10, 5]) == pytest.approx(20)
+    assert merge_extraction.net_total([0, 0]) == 0.0
+
+
+def test_merged_areas_per_net_follow_the_drawn_figures(tmp_path):
+    spec = importlib.util.spec_from_file_location("drawn_diffusion", SCRIPT.parent / "drawn_diffusion.py")
+    drawn_diffusion = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(drawn_diffusion)
+    drawn = {"vin": 5100.0, "vout": 10.0, "vl": 5.0}
+    netlist = tmp_path / "merged.spice"
+    netlist.write_text(merge_extraction.merge(EXTRACTED))
+    assert drawn_diffusion.merged(netlist) == pytest.approx(drawn)
+    lines, good = drawn_diffusion.compare(drawn, {"vin": 5100.0, "vout": 10.05, "vl": 5.0})
+    assert good and len(lines) == 3
+    # the summed merge counted vin twice
+    lines, good = drawn_diffusion.compare(drawn, {"vin": 5110.0 + 5100.0, "vout": 10.0, "vl": 5.0})
+    assert not good and "OUT" in lines[0]
+    lines, good = drawn_diffusion.compare(drawn, {"vin": 5100.0, "vout": 10.0})
+    assert not good and "missing" in lines[1]
 
 
 def test_capacitors_and_other_devices_are_kept():
