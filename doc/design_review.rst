@@ -259,12 +259,18 @@ name the run that will cover them.
      - The merged extraction counts each net's junction area twice, about 3 to 4 pF too much on VOUT.
      - moderate
      - Count each net's area once, with a test against the drawn diffusion.
-     - *Open.* A test of the merge on the CI extraction, then the burst rows.
+     - ``make extract`` now checks the merged netlist against the drawn source and drain diffusion
+       of each net, which KLayout extracts from the GDS, and stops on a difference over 1%. On the
+       extraction of 2026-12-23 the merge gives 7,100, 6,400, 5,100 and 700 um² on VIN, VOUT, vss
+       and VL, equal to the drawn figures (19,300 um² in all), where the summing merge gave 14,145,
+       12,705 and 7,650 um² on the first three. The burst rows run on this merge in CI.
    * - R22
      - The thin PMOS was held to the thin NMOS's 0.3 V forward limit; the native NMOS had no rating.
      - moderate
      - pfet_01v8 held to 0.1 V forward, nfet_05v0_nvt rated.
-     - *Open.* Ratings tests for both devices.
+     - The ratings table of ``letdown.ratings`` and two tests in ``tests/test_ratings.py``: a thin
+       PMOS drain 50 mV above its well keeps 0.05 V of margin and one 150 mV above it is 0.05 V
+       short; a native is held to 5.5 V across each pair and to 0.3 V forward.
    * - R23
      - CI's CPU grows past a small machine: about 355 time points a clock period, 3.0 million in the
        spec runs.
