@@ -276,14 +276,21 @@ name the run that will cover them.
        spec runs.
      - serious
      - Time points counted per run and budgeted (architecture, CPU time); leaner clock_gen.
-     - Every bench deck and the model bench now print their accepted time points (``rusage
-       tranpoints``). *Open*: the per-bench sum in the README and the leaner loop come with the
-       rebuild.
+     - Every bench deck and the model bench print their accepted time points (``rusage
+       tranpoints``), and the README sums them per bench. The start-up runs now stop 20 us after VOUT
+       first enters its window, which took them from 2.1 to 0.84 million points in the clean-clone CI
+       run of 367dbb1; the whole run still took 3.6 million with the faults. *Open*: the leaner loop
+       comes with the rebuild.
    * - R24
      - The load step's minimum is the thinnest window figure, and the budget does not stack on it.
      - moderate
      - make budget stacks control accuracy on the load step's minimum.
-     - *Open.* make budget.
+     - ``make budget`` now stacks control accuracy on the held-gate load-step droop of the follower's
+       block bench (10 mA applied in 1 ns and held, gate floating on CG) at each corner. Run on
+       2026-12-23 from the block benches at tt, slow_cold and fast_hot with the kit's mismatch
+       coefficients (make mismatch not run that day), the thinnest stack is 1.6358 V at fast_hot
+       (173.8 mV of droop and 14.4 mV of control accuracy), 15.8 mV above the window. The row's
+       transistor figure there is 1.6576 V, because the loop wins back part of the sag.
    * - R25
      - Nodes that leave vss are kicked below it when their holder lets go first.
      - serious
