@@ -25,20 +25,16 @@ def drawn(gds):
     tap = l2n.make_layer(layout.layer(65, 44), "tap")
     sd = diff - poly
     l2n.register(sd, "sd")
-    layers = [sd, poly, tap]
-    for name, spec in CONDUCTORS:
-        layers.append(l2n.make_layer(layout.layer(*spec), name))
-    for layer in layers:
+    conductors = {name: l2n.make_layer(layout.layer(*spec), name) for name, spec in CONDUCTORS}
+    for layer in [sd, poly, tap, *conductors.values()]:
         l2n.connect(layer)
-    licon, li, mcon, met1, via1, met2, via2, met3 = layers[3:]
     for low in (sd, poly, tap):
-        l2n.connect(low, licon)
-    for low, high in ((licon, li), (li, mcon), (mcon, met1), (met1, via1), (via1, met2),
-                      (met2, via2), (via2, met3)):
-        l2n.connect(low, high)
+        l2n.connect(low, conductors["licon"])
+    names = [name for name, _ in CONDUCTORS]
+    for low, high in zip(names, names[1:]):
+        l2n.connect(conductors[low], conductors[high])
     for name, spec in LABELS.items():
-        text = l2n.make_text_layer(layout.layer(*spec), name + "_label")
-        l2n.connect(met2 if name == "met2" else met3, text)
+        l2n.connect(conductors[name], l2n.make_text_layer(layout.layer(*spec), name + "_label"))
     l2n.extract_netlist()
     circuit = l2n.netlist().circuit_by_name(top.name)
     if circuit is None:

@@ -84,13 +84,12 @@ def merge(text):
             parameters["pd"], parameters["ps"] = parameters.get("ps", 0.0), parameters.get("pd", 0.0)
         key = (model, drain, gate, source, bulk, round(parameters["l"], 6))
         if key not in groups:
-            groups[key] = {"w": 0.0, "nf": 0, "d": 0, "s": 0}
+            groups[key] = {"w": 0.0, "nf": 0, "fingers": 0}
             order.append(key)
         total = groups[key]
         total["w"] += parameters.get("w", 0.0)
         total["nf"] += int(round(parameters.get("nf", 1)))
-        total["d"] += 1
-        total["s"] += 1
+        total["fingers"] += 1
         for net, side in ((drain, "d"), (source, "s")):
             areas, perimeters = terminals.setdefault(net, ([], []))
             areas.append(parameters.get("a" + side, 0.0))
@@ -103,8 +102,8 @@ def merge(text):
     for index, key in enumerate(order):
         model, drain, gate, source, bulk, length = key
         total = groups[key]
-        ad, pd = (total["d"] * x for x in share[drain])
-        as_, ps = (total["s"] * x for x in share[source])
+        ad, pd = (total["fingers"] * x for x in share[drain])
+        as_, ps = (total["fingers"] * x for x in share[source])
         devices.append(
             f"XM{index} {drain} {gate} {source} {bulk} {model} w={total['w']:.6g} l={length:.6g}"
             f" nf={total['nf']} ad={ad:.6g} as={as_:.6g} pd={pd:.6g} ps={ps:.6g}")
