@@ -115,6 +115,11 @@ Notes on the table:
   and divider with the gate held by CG. About 13.7 uV of the 14.8 uV at typical is the bias
   reference device, whose noise current the 1:50 main sink mirrors onto VOUT. The loop's limit
   cycle is given separately as the ripple row.
+- **Rejection is given for a tone of 100 mV amplitude.** A smaller tone is rejected less,
+  because the loop's own 1 MHz response does not shrink with the tone: the replica follows VIN,
+  the comparator's decisions follow the tone, and the pump steps VG by its fixed step. A tone of
+  50 mV amplitude (100 mV peak to peak) misses 26 dB at slow_cold, in a transient run of commit
+  0fdb157 made outside the project's benches.
 - **DC droop is over the 100 mV stretch target.** The follower carries 350 uA at the background
   load (the sink plus 100 uA) and 10.35 mA at full load, 3.4 e-folds of current. The follower
   block bench gives 33 to 47 mV of VGS per e-fold at slow_cold to fast_hot, since MN runs in weak

@@ -123,8 +123,8 @@ def rows(spec, noise_folder):
     lines += [
         line("Limit-cycle ripple", "100 uA, peak to peak", values(static, "vout_pp"), typical(static, "vout_pp"),
              "mV", EXTRACTED, 1e3, 1),
-        line("1 MHz rejection", "100 mV on VIN 3.6 V, 5 mA", values(rejection, "rejection_db"),
-             typical(rejection, "rejection_db"), "dB", EXTRACTED, digits=1),
+        line("1 MHz rejection", "100 mV amplitude (200 mV peak to peak) on VIN 3.6 V, 5 mA",
+             values(rejection, "rejection_db"), typical(rejection, "rejection_db"), "dB", EXTRACTED, digits=1),
         line("Start-up time", "VIN 0 to 3.6 V in 10 us", values(startup, "t_settle_us", "3.6"),
              typical(startup, "t_settle_us"), "us", EXTRACTED, digits=1),
         line("Start-up time", "VIN 0 to 2.7 V in 10 us", values(startup, "t_settle_us", "2.7"),

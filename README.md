@@ -46,7 +46,7 @@ Each block is one hand-written SPICE subcircuit under `cells/`, and `cells/letdo
 
 ## Results
 
-Every figure below is from `signoff run signoff/letdown_rail.toml` as `.ci/run` ran it on a clean clone of commit 367dbb1 on 2026-12-23 (its build/signoff/letdown_rail/spec/table.md, copied here). In every row the follower core is simulated as its merged extraction from the drawn layout (`make extract`), and the other blocks as transistor schematics with estimated wire loads, which is why signoff labels each status "on the schematic". Rows marked (extracted core) are therefore judged on the extracted core, and the others on the same netlist. The behavioural model's row compares the model with that same netlist.
+Every figure below is from `signoff run signoff/letdown_rail.toml` as `.ci/run` ran it on a clean clone of commit 367dbb1 on 2026-12-23 (its build/signoff/letdown_rail/spec/table.md, copied here; the rejection row's text is the lock's present wording, which names the tone as 100 mV amplitude). In every row the follower core is simulated as its merged extraction from the drawn layout (`make extract`), and the other blocks as transistor schematics with estimated wire loads, which is why signoff labels each status "on the schematic". Rows marked (extracted core) are therefore judged on the extracted core, and the others on the same netlist. The behavioural model's row compares the model with that same netlist.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -61,7 +61,7 @@ Every figure below is from `signoff run signoff/letdown_rail.toml` as `.ci/run` 
 | VOUT with 10 mA DC load at VIN 2.7 V | at least 1.62 | 1.6989 | V | slow_cold | 1.6989 | 1.6989 | met on the schematic |
 | Time from the start of a 0 to 3.6 V, 10 us VIN ramp until VOUT enters 1.62 to 1.98 V and stays | at most 80 | 25.203 | us | slow_cold vdd=3.6 | 15.93 | 25.203 | met on the schematic |
 | Least margin of any device to its voltage rating, VIN ramped to 4.5 V | at least 0 | -0.28367 | V | slow_cold vdd=4.5 | -0.28367 | -0.077936 | missed on the schematic |
-| 1 MHz rejection from VIN to VOUT, 100 mV on 3.6 V, 5 mA load, in transient | at least 26 | 29.642 | dB | tt vdd=3.6 | 29.642 | 30.577 | met on the schematic |
+| 1 MHz rejection from VIN to VOUT, 100 mV amplitude (200 mV peak to peak) on 3.6 V, 5 mA load, in transient | at least 26 | 29.642 | dB | tt vdd=3.6 | 29.642 | 30.577 | met on the schematic |
 | Behavioural model against the transistors: minimum VOUT on the burst pattern | at most 0.025 | 0.013598 | V | slow_cold | 0.0014356 | 0.013598 | met on the schematic |
 | DC droop from 100 uA to 10 mA load | at most 0.1 | 0.15207 | V | fast_hot | 0.13423 | 0.15207 | missed on the schematic (stretch) |
 | Limit-cycle ripple at 100 uA load, peak to peak | at most 0.01 | 0.0088083 | V | tt vdd=3.6 | 0.0044187 | 0.0088083 | met on the schematic (stretch) |
